@@ -1,0 +1,151 @@
+.subckt ring_stage inp inn outp outn vbp vbn force forceb vdd vss
+
+* starved inverter to outp
+* lvt at its shortest length, above twice the core minimum
+xtopp topp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* inverter sized for band 15 above 800 MHz at ss
+xupp outp inp topp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdownp outp inp bottomp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2x min length for flicker
+xbottomp bottomp vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* starved inverter to outn
+xtopn topn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xupn outn inn topn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdownn outn inn bottomn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbottomn bottomn vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* latch, about a fifth of the inverter drive
+xlatchtopp latchtopp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlatchupp outp outn latchtopp vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xlatchdownp outp outn latchbottomp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlatchbottomp latchbottomp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlatchtopn latchtopn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlatchupn outn outp latchtopn vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xlatchdownn outn outp latchbottomn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlatchbottomn latchbottomn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* enable force and its dummies, the same on every stage so the loads match
+xforcep outp forceb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummyp outp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummyn outn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xforcen outn force vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ring_stage
+
+.subckt ring_bank node bit3 bit2 bit1 bit0 vss
+
+* binary units of one 2 um plate, repeated because the kit ignores mult
+xunit0_1 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* switch width in step with its plates
+xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit1_1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit1_2 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit2_1 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit2_2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit2_3 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit2_4 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit3_1 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit3_2 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit3_3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit3_4 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit3_5 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit3_6 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit3_7 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit3_8 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* fixed part of the node capacitance, sets the unit near 0.075 of it
+xfixed node vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+.ends ring_bank
+
+.subckt ring_vco vtune band3 band2 band1 band0 ibias en r0 r1 r2 r3 r4 r5 r6 r7 vdd vss
+
+* band select, a high band bit removes its capacitors
+xbandp0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbandn0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbandp1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbandn1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbandp2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbandn2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbandp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbandn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* enable
+xenablep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenablen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* floor current, three times ibias
+xibiasdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfloor1 sum ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfloor2 sum ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfloor3 sum ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* complementary V-to-I: the nfet adds (vtune - vgsn)/R and the pfet removes
+* (vdd - vtune - vgsp)/R, so the gate voltages' drift cancels to first order
+* lvt, so the nfet conducts from about 0.45 V
+xtunen sum vtune tunesource vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 80 squares, about 26 kohm, with the floor current gives about 0.5/V at mid
+xtuneresn tunesource vss vss sky130_fd_pr__res_high_po w=1 l=80
+xtuneresp vdd tunesourcep vss sky130_fd_pr__res_high_po w=1 l=80
+* body on source, since the source sits up to 1.1 V below vdd
+xtunep subtract vtune tunesourcep tunesourcep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsubtractdiode subtract subtract vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsubtractmirror vbn subtract vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* reference mirrors to the starving gates
+xsumdiode1 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsumdiode2 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsumdiode3 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsummirror1 vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsummirror2 vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsummirror3 vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* about 1:24 to the starving nfet
+xvbndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=0.3 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+xvbnmirror vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=0.3 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+xvbpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.98 l=0.35 ad=0.5742 as=0.5742 pd=4.54 ps=4.54
+
+* stage 0 bias, cut while en is low so the force devices can hold it
+xgaten vbn0 en vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgatenb vbn0 enb vbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgatep vbp0 en vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgatepb vbp0 enb vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn vbn0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffp vbp0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* four stages, one crossing in the loop
+xstage0 r3 r7 r0 r4 vbp0 vbn0 en enb vdd vss ring_stage
+xstage1 r0 r4 r5 r1 vbp vbn vdd vss vdd vss ring_stage
+xstage2 r5 r1 r2 r6 vbp vbn vdd vss vdd vss ring_stage
+xstage3 r2 r6 r7 r3 vbp vbn vdd vss vdd vss ring_stage
+
+* band banks
+xbank0 r0 bandb3 bandb2 bandb1 bandb0 vss ring_bank
+xbank1 r1 bandb3 bandb2 bandb1 bandb0 vss ring_bank
+xbank2 r2 bandb3 bandb2 bandb1 bandb0 vss ring_bank
+xbank3 r3 bandb3 bandb2 bandb1 bandb0 vss ring_bank
+xbank4 r4 bandb3 bandb2 bandb1 bandb0 vss ring_bank
+xbank5 r5 bandb3 bandb2 bandb1 bandb0 vss ring_bank
+xbank6 r6 bandb3 bandb2 bandb1 bandb0 vss ring_bank
+xbank7 r7 bandb3 bandb2 bandb1 bandb0 vss ring_bank
+
+* wire
+cwire_r0 r0 vss 5f
+cwire_r1 r1 vss 5f
+cwire_r2 r2 vss 5f
+cwire_r3 r3 vss 5f
+cwire_r4 r4 vss 5f
+cwire_r5 r5 vss 5f
+cwire_r6 r6 vss 5f
+cwire_r7 r7 vss 5f
+cwire_vbn vbn vss 15f
+cwire_vbp vbp vss 15f
+cwire_vbn0 vbn0 vss 5f
+cwire_vbp0 vbp0 vss 5f
+cwire_bandb0 bandb0 vss 10f
+cwire_bandb1 bandb1 vss 10f
+cwire_bandb2 bandb2 vss 10f
+cwire_bandb3 bandb3 vss 10f
+cwire_en en vss 5f
+.ends ring_vco
