@@ -170,8 +170,10 @@ def loop_lines(env, models, band, code, vctrl, start, oscillator=None):
         "+ ratio4 ratio3 ratio2 ratio1 ratio0 ref fb lo hi ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 traclk",
         *([] if oscillator else phase_loads()),
         f".ic v(xtraclk.vctrl)={vctrl} v(xtraclk.vtune)={vctrl} v(xtraclk.xfilter.zero)={vctrl}",
-        # the PFD starts idle, since its latches can settle either way in the operating point
-        f".ic v(xtraclk.up)=0 v(xtraclk.dn)=0 v(xtraclk.upb)={vdd} v(xtraclk.dnb)={vdd}",
+        # the PFD starts idle, since its latches can settle either way in the operating point,
+        # and holding its outputs alone leaves a latch set behind them
+        f".ic v(xtraclk.xpfd.set_up)=0 v(xtraclk.xpfd.set_dn)=0 v(xtraclk.xpfd.upn)={vdd} "
+        f"v(xtraclk.xpfd.dnn)={vdd}",
     ]
 
 

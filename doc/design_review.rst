@@ -77,8 +77,11 @@ First review
      - The transistor loop may need 200,000 to 400,000 points, 10 to 30 minutes a corner.
      - a time-out fails the lock rows
      - Points per nanosecond are measured on a 100 ns slice before the loop is closed, and
-       the loop bench's CPU time is recorded for each corner.
-     - The README's run-time table; the loop bench's ``minutes``.
+       the loop bench's CPU time is recorded for each corner. The whole transistor loop
+       measured over 30 minutes, so the loop bench uses the specification's two runs (a
+       settling run with the oscillator and divider fitted at the corner, and ten cycles on
+       transistors started in lock); the whole loop stays a make target.
+     - The README's run-time table; the loop bench's ``minutes``; ``make loop-full``.
    * - 9
      - The jitter budget's parts did not add up (R1 alone gives 1.2 ps).
      - minor
