@@ -121,7 +121,8 @@ errors is within 100 ps and every feedback period within 0.1 % of the reference 
 
 ## Run time
 
-The transistor loop holds about 800 MOSFETs. Its time step is held at the 20 ps largest
+The transistor loop holds about 640 MOSFETs (610 in the cells, the rest in the kit inverters
+that load the phases). Its time step is held at the 20 ps largest
 step (50 points per nanosecond, measured on a 100 ns slice at tt), and each point costs
 about 28 ms of CPU, so the whole loop takes about 1.4 s of CPU a nanosecond. The 2 us run at
 tt (run F) took 3,203 s, 53 minutes, on one thread with other simulations sharing the
