@@ -1,4 +1,4 @@
-.subckt ring_stage inp inn outp outn vbp vbn force forceb vdd vss
+.subckt ring_stage inp inn outp outn vbp vbn force forceb arm vdd vss
 
 * starved inverter to outp
 * lvt at its shortest length, above twice the core minimum
@@ -24,6 +24,18 @@ xlatchtopn latchtopn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 
 xlatchupn outn outp latchtopn vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xlatchdownn outn outp latchbottomn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlatchbottomn latchbottomn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* latch-up breaker: with both inputs low for longer than an edge, the pull-up of outp is
+* grounded, so outp falls through its own pfet and the latch
+* one minimum n gate on each input keeps the phase load small, and the long load, fed from
+* arm, sets the delay
+xlowinp bothlow inp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlowinn bothlow inn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlowload bothlow vss arm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sinks the 0.5 to 1.1 mA that the pull-up gives at 0.6 V in a latched state
+xbreak topp bothlow vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* dummy, so both halves of every stage match
+xbreakdummy topn vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * enable force and its dummies, the same on every stage so the loads match
 xforcep outp forceb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -115,10 +127,11 @@ xoffn vbn0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xoffp vbp0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * four stages, one crossing in the loop
-xstage0 r3 r7 r0 r4 vbp0 vbn0 en enb vdd vss ring_stage
-xstage1 r0 r4 r5 r1 vbp vbn vdd vss vdd vss ring_stage
-xstage2 r5 r1 r2 r6 vbp vbn vdd vss vdd vss ring_stage
-xstage3 r2 r6 r7 r3 vbp vbn vdd vss vdd vss ring_stage
+* breakers armed on stages 0 and 1, whose inputs are both low in one latched state each
+xstage0 r3 r7 r0 r4 vbp0 vbn0 en enb vdd vdd vss ring_stage
+xstage1 r0 r4 r5 r1 vbp vbn vdd vss vdd vdd vss ring_stage
+xstage2 r5 r1 r2 r6 vbp vbn vdd vss vss vdd vss ring_stage
+xstage3 r2 r6 r7 r3 vbp vbn vdd vss vss vdd vss ring_stage
 
 * band banks
 xbank0 r0 bandb3 bandb2 bandb1 bandb0 vss ring_bank
