@@ -1,111 +1,152 @@
 divider block bench
-.param tclk=1.25n r4=1 r3=0 r2=0 r1=0 r0=0
+.param tclk=1.25n
 
-.subckt div_tb_inv a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
-
-.subckt div_tb_load a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vsup vdd 0 {vdd}
 vdiv vdd_div 0 {vdd}
 
-* clock through a buffer stage
-vclk clk_src 0 pulse({vdd} 0 0.2n 50p 50p {tclk/2-50p} {tclk})
-xclk clk_src clk vdd 0 div_tb_inv
+* ring node r0 through 1 kohm, then the ck0 chain of phase_buffers
+* The chain is copied here rather than the whole cell instantiated, because the seven idle
+* phases would add a quarter to the run time.
+vring ring_src 0 pulse(0 {vdd} 0.2n {tclk/8} {tclk/8} {3*tclk/8} {tclk})
+rring ring_src r0 1k
+xfirstp mid r0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfirstn mid r0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoutp clk mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xoutn clk mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_clk clk 0 4f
 
-vr4 ratio4 0 {r4*vdd}
-vr3 ratio3 0 {r3*vdd}
-vr2 ratio2 0 {r2*vdd}
-vr1 ratio1 0 {r1*vdd}
-vr0 ratio0 0 {r0*vdd}
+* phase load of ck0, as on every phase
+cck0 clk 0 50f
+xmux clk 0 0 vdd vdd mux sky130_fd_sc_hd__inv_1
+
+* ratio schedule, in clock periods
+* Ratio 16 runs from the idle start for three fb periods, then each ratio of a Gray sequence
+* runs for one. Each change moves one bit, and is placed where the cell that reads that
+* bit is not sampling it (at least 3 clocks from any sampling edge at tt), so every fb
+* period is a whole period of one ratio and none is skipped.
+vr4 ratio4 0 pwl(0 {vdd} {415.5*tclk} {vdd} {415.5*tclk+100p} 0)
+vr3 ratio3 0 pwl(0 0 {188.5*tclk} 0 {188.5*tclk+100p} {vdd})
+vr2 ratio2 0 pwl(0 0 {114.5*tclk} 0 {114.5*tclk+100p} {vdd} {318.5*tclk} {vdd} {318.5*tclk+100p} 0
++ {454.5*tclk} 0 {454.5*tclk+100p} {vdd})
+vr1 ratio1 0 pwl(0 0 {79.5*tclk} 0 {79.5*tclk+100p} {vdd} {161.5*tclk} {vdd} {161.5*tclk+100p} 0
++ {259.5*tclk} 0 {259.5*tclk+100p} {vdd} {373.5*tclk} {vdd} {373.5*tclk+100p} 0
++ {439.5*tclk} 0 {439.5*tclk+100p} {vdd} {489.5*tclk} {vdd} {489.5*tclk+100p} 0)
+vr0 ratio0 0 pwl(0 0 {64.5*tclk} 0 {64.5*tclk+100p} {vdd} {100.5*tclk} {vdd} {100.5*tclk+100p} 0
++ {140.5*tclk} 0 {140.5*tclk+100p} {vdd} {184.5*tclk} {vdd} {184.5*tclk+100p} 0
++ {232.5*tclk} 0 {232.5*tclk+100p} {vdd} {292.5*tclk} {vdd} {292.5*tclk+100p} 0
++ {348.5*tclk} 0 {348.5*tclk+100p} {vdd} {400.5*tclk} {vdd} {400.5*tclk+100p} 0
++ {432.5*tclk} 0 {432.5*tclk+100p} {vdd} {452.5*tclk} {vdd} {452.5*tclk+100p} 0
++ {476.5*tclk} 0 {476.5*tclk+100p} {vdd} {504.5*tclk} {vdd} {504.5*tclk+100p} 0)
 
 xdut clk ratio4 ratio3 ratio2 ratio1 ratio0 fb vdd_div 0 divider
 
-* pfd feedback input inverter and its set gate
-xload fb fb_load vdd 0 div_tb_load
-cload fb_load 0 6f
+* pfd feedback input inverter with its set gate, and the logic's feedback-domain clock
+xfbp fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfbn fbb fb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cfbb fbb 0 6f
+xcounter fb 0 0 vdd vdd counter_clock sky130_fd_sc_hd__inv_1
+cwire_fb fb 0 10f
 
 * The chain has no reset, and from the operating point its first fb periods are irregular.
 * Every cell starts idle instead, so only the first fb period is skipped.
-.ic v(xdut.xcell0.qan)=1.7 v(xdut.xcell0.qbn)=1.7 v(xdut.xcell0.mon)=1.7
-.ic v(xdut.xcell1.qan)=1.7 v(xdut.xcell1.qbn)=1.7 v(xdut.xcell1.mon)=1.7
-.ic v(xdut.xcell2.qan)=1.7 v(xdut.xcell2.qbn)=1.7 v(xdut.xcell2.mon)=1.7
-.ic v(xdut.xcell3.qan)=1.7 v(xdut.xcell3.qbn)=1.7 v(xdut.xcell3.mon)=1.7
+.ic v(xdut.xcell0.qan)={vdd} v(xdut.xcell0.qbn)={vdd} v(xdut.xcell0.mon)={vdd}
+.ic v(xdut.xcell1.qan)={vdd} v(xdut.xcell1.qbn)={vdd} v(xdut.xcell1.mon)={vdd}
+.ic v(xdut.xcell2.qan)={vdd} v(xdut.xcell2.qbn)={vdd} v(xdut.xcell2.mon)={vdd}
+.ic v(xdut.xcell3.qan)={vdd} v(xdut.xcell3.qbn)={vdd} v(xdut.xcell3.mon)={vdd}
 
 .control
 set num_threads=1
+let wrong = 0
 
-* ratio 16 at 800 MHz, with width and power
-tran 20p 100n 0 40p
+* every ratio at 800 MHz, one fb period each
+tran 20p 650n 0 40p
 let half = v(vdd)[0]/2
-meas tran fb_first when v(fb)=half rise=2 > /dev/null
-meas tran fb_last when v(fb)=half rise=5 > /dev/null
-meas tran fb_fall when v(fb)=half fall=1 td=$&fb_first > /dev/null
-meas tran supply avg i(vdiv) from=$&fb_first to=$&fb_last > /dev/null
-let ratio = (fb_last - fb_first)/3/1.25e-9
-let width = (fb_fall - fb_first)*1e12
-let power = -supply*2*half*1e6
-set ratio_16 = "$&ratio"
-set fb_width = "$&width"
-set power = "$&power"
+let tclk = 1.25e-9
 
-* other ratios at 800 MHz
-foreach code 12 8 31
-  let b4 = floor($code/16)
-  let b3 = floor($code/8) - 2*floor($code/16)
-  let b2 = floor($code/4) - 2*floor($code/8)
-  let b1 = floor($code/2) - 2*floor($code/4)
-  let b0 = $code - 2*floor($code/2)
-  alterparam r4 = $&b4
-  alterparam r3 = $&b3
-  alterparam r2 = $&b2
-  alterparam r1 = $&b1
-  alterparam r0 = $&b0
-  reset
-  let tstop = (5*$code + 3)*1.25e-9
-  tran 20p $&tstop 0 40p
-  let half = v(vdd)[0]/2
-  meas tran fb_first when v(fb)=half rise=2 > /dev/null
-  meas tran fb_last when v(fb)=half rise=5 > /dev/null
-  let ratio = (fb_last - fb_first)/3/1.25e-9
-  set ratio_$code = "$&ratio"
+* the first period after the idle start is skipped
+let index = 2
+foreach code 16 17 19 18 22 23 21 20 28 29 31 30 26 27 25 24 8 9 11 10 14 15 13 12
+  let ratio = $code
+  let next = index + 1
+  let edge1 = -1
+  let edge2 = -1
+  meas tran edge1 when v(fb)=half rise=$&index > /dev/null
+  meas tran edge2 when v(fb)=half rise=$&next > /dev/null
+  let period = (edge2 - edge1)/tclk
+  if edge1 <= 0 or edge2 <= edge1
+    let period = -1
+  end
+  if abs(period - ratio) > 0.25
+    let wrong = wrong + 1
+  end
+  echo "ratio_$code = $&period"
+
+  if ratio eq 16
+    let fall = -1
+    let supply = 1
+    meas tran fall when v(fb)=half fall=1 td=$&edge1 > /dev/null
+    meas tran supply avg i(vdiv) from=$&edge1 to=$&edge2 > /dev/null
+    let width = (fall - edge1)*1e12
+    let power = -supply*v(vdd)[0]*1e6
+    if fall <= edge1 or fall >= edge2 or period < 0
+      let width = -1
+    end
+    if supply >= 0 or period < 0
+      let power = -1
+    end
+    set fb_width = "$&width"
+    set power = "$&power"
+
+    * spare period before the first change
+    let index = index + 1
+  end
+  let index = index + 1
+end
+set wrong = "$&wrong"
+
+* ratio 16 at the fast end, 1.6 GHz
+alterparam tclk=0.625n
+reset
+tran 10p 32n 0 20p
+let half = v(vdd)[0]/2
+let edge1 = -1
+let edge2 = -1
+meas tran edge1 when v(fb)=half rise=2 > /dev/null
+meas tran edge2 when v(fb)=half rise=3 > /dev/null
+let period = (edge2 - edge1)/0.625e-9
+if edge1 <= 0 or edge2 <= edge1
+  let period = -1
+end
+set fast = "$&period"
+
+* ratio 16 at the slow end, 200 MHz
+alterparam tclk=5n
+reset
+tran 50p 250n 0 500p
+let half = v(vdd)[0]/2
+let edge1 = -1
+let edge2 = -1
+meas tran edge1 when v(fb)=half rise=2 > /dev/null
+meas tran edge2 when v(fb)=half rise=3 > /dev/null
+let period = (edge2 - edge1)/5e-9
+if edge1 <= 0 or edge2 <= edge1
+  let period = -1
+end
+set slow = "$&period"
+
+let wrong = $wrong
+if abs($fast - 16) > 0.25
+  let wrong = wrong + 1
+end
+if abs($slow - 16) > 0.25
+  let wrong = wrong + 1
 end
 
-* ratio 16 at the ends of the oscillator range
-alterparam r4 = 1
-alterparam r3 = 0
-alterparam r2 = 0
-alterparam r1 = 0
-alterparam r0 = 0
-alterparam tclk = 0.625n
-reset
-tran 20p 50n 0 30p
-let half = v(vdd)[0]/2
-meas tran fb_first when v(fb)=half rise=2 > /dev/null
-meas tran fb_last when v(fb)=half rise=5 > /dev/null
-let ratio = (fb_last - fb_first)/3/0.625e-9
-set ratio_fast = "$&ratio"
-
-alterparam tclk = 5n
-reset
-tran 50p 440n 0 500p
-let half = v(vdd)[0]/2
-meas tran fb_first when v(fb)=half rise=2 > /dev/null
-meas tran fb_last when v(fb)=half rise=5 > /dev/null
-let ratio = (fb_last - fb_first)/3/5e-9
-set ratio_slow = "$&ratio"
-
-echo "ratio_12 = $ratio_12"
-echo "ratio_16 = $ratio_16"
-echo "ratio_8 = $ratio_8"
-echo "ratio_31 = $ratio_31"
-echo "ratio_16_fast = $ratio_fast"
-echo "ratio_16_slow = $ratio_slow"
+echo "ratio_16_fast = $fast"
+echo "ratio_16_slow = $slow"
+echo "wrong_ratios = $&wrong"
 echo "fb_width_ps = $fb_width"
 echo "divider_power_uw = $power"
 .endc

@@ -65,78 +65,108 @@ set num_threads=1
 
 * search mode, narrow taps
 tran 50p 2.4u 0 200p
-meas tran supply avg v(vdd) > /dev/null
-meas tran lo_t when v(lo)=0.9 fall=1 from=250n > /dev/null
-meas tran hi_t when v(hi)=0.9 rise=1 from=250n > /dev/null
-meas tran lo_v find v(narrow_ramp) at=lo_t > /dev/null
-meas tran hi_v find v(narrow_ramp) at=hi_t > /dev/null
+let supply = v(vdd)[0]
+let half = 0.5 * supply
+let narrow_lo_t = -1
+let narrow_hi_t = -1
+let narrow_lo_v = -1
+let narrow_hi_v = -1
+let vmid_avg = -1
+let narrow_current = 1
+meas tran narrow_lo_t when v(lo)=half fall=1 from=250n > /dev/null
+meas tran narrow_hi_t when v(hi)=half rise=1 from=250n > /dev/null
+meas tran narrow_lo_v find v(narrow_ramp) at=narrow_lo_t > /dev/null
+meas tran narrow_hi_v find v(narrow_ramp) at=narrow_hi_t > /dev/null
 meas tran vmid_avg avg v(vmid) from=250n > /dev/null
-meas tran current avg i(vdd) from=250n > /dev/null
-let stray = 0
+meas tran narrow_current avg i(vdd) from=250n > /dev/null
 
 * readings away from the taps
-let half = 0.5 * supply
-let lo_before = lo_t - 1e-9
-let lo_after = lo_t + 1e-9
-let hi_before = hi_t - 1e-9
-let hi_after = hi_t + 1e-9
-meas tran lo_high min v(lo) from=250n to=$&lo_before > /dev/null
-meas tran lo_low max v(lo) from=$&lo_after to=2.4u > /dev/null
-meas tran hi_low max v(hi) from=250n to=$&hi_before > /dev/null
-meas tran hi_high min v(hi) from=$&hi_after to=2.4u > /dev/null
-if lo_high lt half
+let stray = 0
+let valid = 1
+if narrow_lo_t <= 2.5e-7 or narrow_hi_t <= 2.5e-7 or narrow_lo_v <= 0 or narrow_hi_v <= 0
+  let valid = 0
+  let narrow_lo_t = 1u
+  let narrow_hi_t = 1u
+end
+let lo_before = narrow_lo_t - 1e-9
+let lo_after = narrow_lo_t + 1e-9
+let hi_before = narrow_hi_t - 1e-9
+let hi_after = narrow_hi_t + 1e-9
+let narrow_lo_high = -1
+let narrow_lo_low = 1e3
+let narrow_hi_low = 1e3
+let narrow_hi_high = -1
+meas tran narrow_lo_high min v(lo) from=250n to=$&lo_before > /dev/null
+meas tran narrow_lo_low max v(lo) from=$&lo_after to=2.4u > /dev/null
+meas tran narrow_hi_low max v(hi) from=250n to=$&hi_before > /dev/null
+meas tran narrow_hi_high min v(hi) from=$&hi_after to=2.4u > /dev/null
+if narrow_lo_high lt half
   let stray = stray + 1
 end
-if lo_low gt half
+if narrow_lo_low gt half
   let stray = stray + 1
 end
-if hi_low gt half
+if narrow_hi_low gt half
   let stray = stray + 1
 end
-if hi_high lt half
+if narrow_hi_high lt half
   let stray = stray + 1
 end
-
-set stray = $&stray
-set narrow_lo = $&lo_v
-set narrow_hi = $&hi_v
-set vmid = $&vmid_avg
-set narrow_current = $&current
-set supply = $&supply
+set valid = "$&valid"
+set stray = "$&stray"
+set narrow_lo = "$&narrow_lo_v"
+set narrow_hi = "$&narrow_hi_v"
+set vmid = "$&vmid_avg"
+set narrow_current = "$&narrow_current"
 
 * track mode, drift taps
 alter vmode dc=0
 alter rnarrow 1e12
 alter rdrift 1k
 tran 50p 2.4u 0 200p
-meas tran lo_t when v(lo)=0.9 fall=1 from=250n > /dev/null
-meas tran hi_t when v(hi)=0.9 rise=1 from=250n > /dev/null
-meas tran lo_v find v(drift_ramp) at=lo_t > /dev/null
-meas tran hi_v find v(drift_ramp) at=hi_t > /dev/null
-meas tran current avg i(vdd) from=250n > /dev/null
-let supply = $supply
+let supply = v(vdd)[0]
+let half = 0.5 * supply
+let valid = $valid
 let stray = $stray
+let drift_lo_t = -1
+let drift_hi_t = -1
+let drift_lo_v = -1
+let drift_hi_v = -1
+let drift_current = 1
+meas tran drift_lo_t when v(lo)=half fall=1 from=250n > /dev/null
+meas tran drift_hi_t when v(hi)=half rise=1 from=250n > /dev/null
+meas tran drift_lo_v find v(drift_ramp) at=drift_lo_t > /dev/null
+meas tran drift_hi_v find v(drift_ramp) at=drift_hi_t > /dev/null
+meas tran drift_current avg i(vdd) from=250n > /dev/null
 
 * readings away from the taps
-let half = 0.5 * supply
-let lo_before = lo_t - 1e-9
-let lo_after = lo_t + 1e-9
-let hi_before = hi_t - 1e-9
-let hi_after = hi_t + 1e-9
-meas tran lo_high min v(lo) from=250n to=$&lo_before > /dev/null
-meas tran lo_low max v(lo) from=$&lo_after to=2.4u > /dev/null
-meas tran hi_low max v(hi) from=250n to=$&hi_before > /dev/null
-meas tran hi_high min v(hi) from=$&hi_after to=2.4u > /dev/null
-if lo_high lt half
+if drift_lo_t <= 2.5e-7 or drift_hi_t <= 2.5e-7 or drift_lo_v <= 0 or drift_hi_v <= 0
+  let valid = 0
+  let drift_lo_t = 1u
+  let drift_hi_t = 1u
+end
+let lo_before = drift_lo_t - 1e-9
+let lo_after = drift_lo_t + 1e-9
+let hi_before = drift_hi_t - 1e-9
+let hi_after = drift_hi_t + 1e-9
+let drift_lo_high = -1
+let drift_lo_low = 1e3
+let drift_hi_low = 1e3
+let drift_hi_high = -1
+meas tran drift_lo_high min v(lo) from=250n to=$&lo_before > /dev/null
+meas tran drift_lo_low max v(lo) from=$&lo_after to=2.4u > /dev/null
+meas tran drift_hi_low max v(hi) from=250n to=$&hi_before > /dev/null
+meas tran drift_hi_high min v(hi) from=$&hi_after to=2.4u > /dev/null
+if drift_lo_high lt half
   let stray = stray + 1
 end
-if lo_low gt half
+if drift_lo_low gt half
   let stray = stray + 1
 end
-if hi_low gt half
+if drift_hi_low gt half
   let stray = stray + 1
 end
-if hi_high lt half
+if drift_hi_high lt half
   let stray = stray + 1
 end
 
@@ -144,8 +174,8 @@ end
 let late = 0.5m
 let narrow_lo = $narrow_lo - late
 let narrow_hi = $narrow_hi - late
-let drift_lo = lo_v - late
-let drift_hi = hi_v - late
+let drift_lo = drift_lo_v - late
+let drift_hi = drift_hi_v - late
 
 let scale = supply / 1.8
 let errors = vector(4)
@@ -155,20 +185,24 @@ let errors[2] = abs(drift_lo - 0.55 * scale)
 let errors[3] = abs(drift_hi - 1.20 * scale)
 let worst = 1000 * vecmax(errors)
 
-* a wrong reading anywhere on the ramp, away from the taps, fails the row
-if stray gt 0
+* a missing edge, or a wrong reading anywhere on the ramp away from the taps, fails the row
+if valid eq 0 or stray gt 0
   let worst = 999
 end
 
 * supply power, the worse of the two modes
-let current_max = max(-$narrow_current, -current)
+let current_max = max(-$narrow_current, -drift_current)
 let power = 1e6 * supply * current_max
+if $narrow_current >= 0 or drift_current >= 0
+  let power = -1
+end
 
 echo "narrow_lo_v = $&narrow_lo"
 echo "narrow_hi_v = $&narrow_hi"
 echo "drift_lo_v = $&drift_lo"
 echo "drift_hi_v = $&drift_hi"
 echo "vmid_v = $vmid"
+echo "stray_readings = $&stray"
 echo "threshold_error_mv = $&worst"
 echo "comparator_power_uw = $&power"
 .endc
