@@ -1,21 +1,15 @@
 #!/usr/bin/env python3
-"""Closed-loop bench of traclk at one corner.
-
-The oscillator gain at the preset band and the pump current are measured first from the
-cells. The whole transistor loop takes well over 30 minutes a corner, so by default two
-runs serve in its place: a settling run of 2 us from preset band, code and vctrl with the
-feedback 1 ns late, in which the oscillator and divider are one behavioural phase
-integrator fitted to the oscillator measured here, and ten reference cycles with every
-block on transistors, started in lock with the feedback 100 ps late. --full runs the whole
-transistor loop for 2 us instead. Blocks named with --models are replaced by the
-behavioural stand-ins of model/blocks.spice, which is how the loop was first closed.
-"""
+"""Closed-loop bench of traclk at one corner: lock, static phase error, power and step response."""
 
 import argparse
+import importlib.util
+import json
 import os
 import subprocess
 import sys
-import resource
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from traclk import measure  # noqa: E402
-from traclk.waveform import read_wrdata  # noqa: E402
+from traclk.waveform import SimulationError, check_log, read_raw, read_wrdata  # noqa: E402
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -32,18 +26,35 @@ RATIO = 16
 TARGET_HZ = RATIO * REFERENCE_HZ
 FEEDBACK_LATE = 1e-9
 RUN_TIME = 2e-6
+SETTLE_TIME = 2.4e-6
 POWER_WINDOW = 200e-9
 STEP = 20e-12
-CHECK_LATE = 100e-12
-CHECK_CYCLES = 10
 LEAD_IN_DEGREES = 30
 LEAD_IN = PERIOD * LEAD_IN_DEGREES / 360
 SHUNT_CAPACITANCE = 0.5e-12
 BLOCKS = ("receiver", "pfd", "charge_pump", "ring_vco", "phase_buffers", "divider", "bias", "window_comparator")
 
+LOCK_TOLERANCE = 5e-5
+SEARCH_POINTS = 5
+SEARCH_FIRST = 120e-9
+SEARCH_FIRST_SETTLE = 30e-9
+SEARCH_TIME = 80e-9
+SEARCH_SETTLE = 10e-9
+SNAPSHOT_AFTER_FEEDBACK = 2e-9
+STEP_CYCLES = 20
+SPE_CYCLES = 20
+DRIFT_LIMIT = 2e-12
+SIGN_THRESHOLD = 50e-12
+ENVELOPE_MARGIN = 100e-12
+PARTS = ("prelim", "search", "settle", "step", "spe")
+
 
 class BenchError(RuntimeError):
     pass
+
+
+CPU = {"seconds": 0.0}
+CPU_LOCK = threading.Lock()
 
 
 def environment():
@@ -53,6 +64,8 @@ def environment():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "folder": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", ""),
         }
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
@@ -93,12 +106,11 @@ def cell(name, models):
 
 
 def oscillator_lines(env, models, band, vtune):
-    """Ring, buffers and bias with the loads they see in the loop, vtune from a source."""
+    """Ring, buffers and bias with the phase loads and the divider input, vtune from a source."""
     vdd = env["vdd"]
     ring = cell("ring_vco", models)
-    lines = [
+    return [
         f"vdd vdd 0 {vdd}",
-        # the bias runs from the operating point on, and the ring is enabled after it
         f"vbias_en bias_en 0 {vdd}",
         f"ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})",
         f"vtune vtune 0 {vtune}",
@@ -108,52 +120,96 @@ def oscillator_lines(env, models, band, vtune):
         f"xbuffers r0 r1 r2 r3 r4 r5 r6 r7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 {cell('phase_buffers', models)}",
         "rpump ibias_pump 0 10k",
         *phase_loads(),
-        # divider input on ck0, as in the loop
         "xdivin ck0 0 0 vdd vdd divin sky130_fd_sc_hd__inv_1",
     ]
-    return lines
 
 
-def top_level(models, oscillator=None):
-    """spice/traclk.spice, with the named blocks swapped for their stand-ins, and with the
-    ring, buffers and divider replaced by the fitted phase integrator when `oscillator`
-    holds its frequency, slope and centre voltage."""
+def top_level(models, oscillator=None, idle_pump=False):
+    """spice/traclk.spice with the named blocks swapped for their stand-ins. With
+    `oscillator` (frequency, slope, centre voltage) the ring, buffers and divider become the
+    fitted phase integrator. With `idle_pump` the pump's switches are tied off and the PFD
+    drives nothing, so the loop stays open with every other block in place."""
     text = (ROOT / "spice/traclk.spice").read_text()
     lines = []
     for line in text.splitlines():
         fields = line.split()
-        if oscillator and fields and fields[-1] in ("phase_buffers", "divider"):
+        name = fields[-1] if fields and fields[0].lower().startswith("x") else None
+        if oscillator and name in ("phase_buffers", "divider"):
             continue
-        if oscillator and fields and fields[-1] == "ring_vco":
+        if oscillator and name == "ring_vco":
             frequency, slope, centre = oscillator
-            line = (f"xoscillator vtune ring_en fb vdd vss oscillator_divider_model fcenter={frequency} "
-                    f"kfrac={slope / frequency} vcenter={centre} ratio={RATIO}")
-        elif fields and fields[0].lower().startswith("x") and fields[-1] in models:
-            line = line.rstrip() + "_model"
-        lines.append(line)
+            lines.append(f"xoscillator vtune ring_en fb vdd vss oscillator_divider_model fcenter={frequency} "
+                         f"kfrac={slope / frequency} vcenter={centre} ratio={RATIO}")
+            continue
+        if idle_pump and name == "pfd":
+            fields[3:7] = ["pfd_up", "pfd_upb", "pfd_dn", "pfd_dnb"]
+        if idle_pump and name == "charge_pump":
+            fields[1:5] = ["vss", "vdd", "vss", "vdd"]
+        if name in models:
+            fields[-1] += "_model"
+        lines.append(" ".join(fields) if name else line)
     return "\n".join(lines)
 
 
-def ring_start(vdd, behavioural):
-    """The transistor ring runs from the first time point with one edge in flight, so the
-    feedback keeps its period from the first edge on. A behavioural oscillator is enabled
-    after the operating point instead, since its phase would grow without bound in it."""
+def ring_start(vdd, behavioural, snapshot):
+    """The transistor ring runs from the first time point, from a snapshot of a running loop
+    or else with one edge in flight, so the feedback keeps its period from the first edge on.
+    A behavioural oscillator is enabled after the operating point instead, since its phase
+    would grow without bound in it."""
     if behavioural:
         return [f"ven ring_en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
+    if snapshot:
+        return [f"ven ring_en 0 {vdd}", *initial_conditions(snapshot)]
     levels_by_node = {0: vdd, 5: 0, 2: vdd, 7: 0, 4: 0, 1: vdd, 6: 0, 3: vdd}
     return [f"ven ring_en 0 {vdd}",
             ".ic " + " ".join(f"v(xtraclk.r{node})={level}" for node, level in levels_by_node.items())]
 
 
-def loop_lines(env, models, band, code, vctrl, start, oscillator=None):
-    """The whole loop. The reference sine starts at `start`, LEAD_IN_DEGREES ahead of its
-    rising zero crossing, so the receiver's output is low until then."""
+def initial_conditions(voltages, per_line=6):
+    items = [f"v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+    return [".ic " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
+
+
+# the nodes that a snapshot carries: the oscillator, its loads and the bias, which hold the
+# slow states (bank plates, bias lines, divider count) that a cold start would have to settle
+SNAPSHOT_PARTS = ("xtraclk.xring.", "xtraclk.xbuffers.", "xtraclk.xdivider.", "xtraclk.xbias.", "xload")
+SNAPSHOT_NODES = {"fb", *(f"ck{phase}" for phase in range(8)), *(f"mux{phase}" for phase in range(8)),
+                  *(f"xtraclk.r{phase}" for phase in range(8)), "xtraclk.ibias_ring", "xtraclk.ibias_pump"}
+
+
+def snapshot(wave, index):
+    """Voltages of the snapshot nodes at one time point of a run read with read_raw. Device
+    body nodes (named with '#') are left to the operating point."""
+    state = {}
+    for name, values in wave.items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if "#" not in node and (node in SNAPSHOT_NODES or node.startswith(SNAPSHOT_PARTS)):
+            state[node] = float(values[index])
+    if not any(node.startswith("xtraclk.xring.") for node in state):
+        raise BenchError("the snapshot holds no node of the ring")
+    return state
+
+
+def filter_state(voltage):
+    return {"vctrl": voltage, "zero": voltage, "vtune": voltage}
+
+
+FILTER_NODES = {"vctrl": "xtraclk.vctrl", "zero": "xtraclk.xfilter.zero", "vtune": "xtraclk.vtune"}
+
+
+def loop_lines(env, models, band, code, state, start, oscillator=None, idle_pump=False, snapshot=None):
+    """The whole loop from the filter voltages in `state`, and from `snapshot` for the
+    oscillator when it is given. The reference sine starts at `start`, LEAD_IN_DEGREES
+    ahead of its rising zero crossing, so the receiver's output is low until then."""
     vdd = env["vdd"]
+    behavioural = bool(oscillator) or "ring_vco" in models
     return [
-        top_level(models, oscillator),
+        top_level(models, oscillator, idle_pump),
         f"vdd vdd 0 {vdd}",
         f"vbias_en bias_en 0 {vdd}",
-        *ring_start(vdd, behavioural=bool(oscillator) or "ring_vco" in models),
+        *ring_start(vdd, behavioural, snapshot),
         "vpreset preset 0 0",
         f"vmode mode 0 {vdd}",
         *levels("band", band, 4, vdd),
@@ -169,21 +225,25 @@ def loop_lines(env, models, band, code, vctrl, start, oscillator=None):
         "xtraclk refp refn bias_en ring_en preset mode band3 band2 band1 band0 code4 code3 code2 code1 code0",
         "+ ratio4 ratio3 ratio2 ratio1 ratio0 ref fb lo hi ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 traclk",
         *([] if oscillator else phase_loads()),
-        f".ic v(xtraclk.vctrl)={vctrl} v(xtraclk.vtune)={vctrl} v(xtraclk.xfilter.zero)={vctrl}",
+        ".ic " + " ".join(f"v({FILTER_NODES[name]})={state[name]:.9g}" for name in FILTER_NODES),
         # the PFD starts idle, since its latches can settle either way in the operating point,
         # and holding its outputs alone leaves a latch set behind them
         f".ic v(xtraclk.xpfd.set_up)=0 v(xtraclk.xpfd.set_dn)=0 v(xtraclk.xpfd.upn)={vdd} "
         f"v(xtraclk.xpfd.dnn)={vdd}",
         # the divider has no reset, so every 2/3 cell starts idle, as on its own bench
-        ".ic " + " ".join(f"v(xtraclk.xdivider.xcell{index}.{node})={vdd}"
-                          for index in range(4) for node in ("qan", "qbn", "mon")),
+        *([] if oscillator or snapshot or "divider" in models else
+          [".ic " + " ".join(f"v(xtraclk.xdivider.xcell{index}.{node})={vdd}"
+                             for index in range(4) for node in ("qan", "qbn", "mon"))]),
     ]
 
 
 def write_deck(env, name, title, lines, analysis, vectors, models, behavioural=False):
+    """A deck that writes `vectors` with wrdata, or every vector to a binary raw file when
+    `vectors` is None."""
     folder = env["folder"]
     deck = folder / f"{name}.sp"
-    data = folder / f"{name}.txt"
+    data = folder / f"{name}.{'raw' if vectors is None else 'txt'}"
+    data.unlink(missing_ok=True)
     includes = [f".include {env['header']}", f".include {env['netlist']}"]
     if models or behavioural:
         includes.append(f".include {ROOT / 'model/blocks.spice'}")
@@ -194,15 +254,14 @@ def write_deck(env, name, title, lines, analysis, vectors, models, behavioural=F
         *lines,
         # a path to ground on every node, for the operating point of the divider's dynamic nodes
         ".options method=trap rshunt=1e12",
-        f".save {' '.join(vectors)}",
+        ".save all" if vectors is None else f".save {' '.join(vectors)}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         analysis,
-        f"wrdata {data} {' '.join(vectors)}",
-        "rusage time",
+        f"write {data}" if vectors is None else f"wrdata {data} {' '.join(vectors)}",
         ".endc",
         ".end",
         "",
@@ -212,27 +271,35 @@ def write_deck(env, name, title, lines, analysis, vectors, models, behavioural=F
 
 
 def run(deck, timeout):
-    """Runs ngspice on a deck and returns the CPU seconds it took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Runs ngspice on a deck and returns the CPU seconds that it took."""
+    log = deck.with_suffix(".log")
+    with log.open("w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        # wait4 gives this child's own CPU time, which the parallel runs would mix up otherwise
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        timer.cancel()
+    if process.returncode < 0:
+        raise BenchError(f"{deck.name}: ngspice stopped by signal {-process.returncode} "
+                         f"(time-out {timeout} s); see {log}")
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name}: ngspice ran past {timeout} s") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(output)
-    fatal = [line for line in output.splitlines()
-             if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if result.returncode != 0 or fatal:
-        raise BenchError(f"{deck.name}: ngspice failed ({result.returncode}): {' | '.join(fatal[:3])}; "
-                         f"see {deck.with_suffix('.log')}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        check_log(log.read_text(errors="replace"), deck.name)
+    except SimulationError as fault:
+        raise BenchError(f"{fault}; see {log}") from None
+    if process.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice failed ({process.returncode}); see {log}")
+    seconds = usage.ru_utime + usage.ru_stime
+    with CPU_LOCK:
+        CPU["seconds"] += seconds
+    return seconds
 
 
 def oscillator_frequency(env, models, band, vtune, tag):
     deck, data = write_deck(env, f"ring_{tag}", "ring at one band and vtune",
-                            oscillator_lines(env, models, band, vtune), f"tran {STEP} 60n 0 {STEP}",
+                            oscillator_lines(env, models, band, vtune), f"tran {STEP} 40n 0 {STEP}",
                             ["v(ck0)"], models)
     run(deck, 600)
     wave = read_wrdata(data)
@@ -241,7 +308,7 @@ def oscillator_frequency(env, models, band, vtune, tag):
 
 
 def preset_band(env, models):
-    """Binary search of the band at mid vtune, as calibration does: code 15 is the fastest."""
+    """Binary search of the band at mid vtune, as calibration does: band 15 is the fastest."""
     vmid = 0.875 * env["vdd"] / 1.8
     band = 8
     for step in (4, 2, 1):
@@ -269,7 +336,7 @@ def oscillator_gain(env, models, band):
 
 
 def pump_measurement(env, models, code):
-    """Pump current into mid vctrl, and R1 from the step that current makes on the filter."""
+    """Pump current into mid vctrl, and R1 and C1 from the step that current makes on the filter."""
     vdd = env["vdd"]
     vmid = 0.875 * vdd / 1.8
     common = [
@@ -305,88 +372,494 @@ def pump_measurement(env, models, code):
     # C2 and C3 take (C2 + C3)/C of the charge ahead of C1, so the step reads R1 (C1/C)^2
     total = abs(current) / slope
     integrating = total - SHUNT_CAPACITANCE
-    return current, intercept / abs(current) * (total / integrating) ** 2
+    return current, intercept / abs(current) * (total / integrating) ** 2, integrating
 
 
-def loop_run(env, models, band, code, vctrl, start, stop, name, vectors, oscillator=None):
-    deck, data = write_deck(env, name, "traclk loop", loop_lines(env, models, band, code, vctrl, start, oscillator),
+def loop_run(env, models, band, code, state, start, stop, name, vectors, oscillator=None, idle_pump=False,
+             snapshot=None):
+    deck, data = write_deck(env, name, "traclk loop",
+                            loop_lines(env, models, band, code, state, start, oscillator, idle_pump, snapshot),
                             f"tran {STEP} {stop} 0 {STEP}", vectors, models, behavioural=bool(oscillator))
     cpu = run(deck, 4 * 3600)
+    if vectors is None:
+        wave = read_raw(data)
+        # the raw file of a whole loop holds some hundred megabytes
+        data.unlink()
+        return wave, cpu
     return read_wrdata(data), cpu
 
 
-def start_time(env, models, band, code, vctrl, late, oscillator=None, tag=""):
-    """Reference start that puts its first edge at the PFD `late` ahead of the first feedback edge.
+def reference_start(first_feedback, late, delay):
+    """Sine start that puts the first reference edge at the PFD `late` ahead of the first feedback edge."""
+    start = first_feedback - late - LEAD_IN - delay
+    if start < 0.5e-9:
+        raise BenchError(f"first feedback edge at {first_feedback * 1e9:.2f} ns comes too early to lead it")
+    return start
 
-    Until the first reference edge the loop runs as if the reference were absent, so the
-    feedback edge comes from a run with no reference, and the receiver's delay from a short
-    run with an early reference.
-    """
-    threshold = env["vdd"] / 2
-    free, _ = loop_run(env, models, band, code, vctrl, 1.0, 60e-9, f"free{tag}", ["v(fb)"], oscillator)
-    feedback = measure.crossings(free["time"], free["v(fb)"], threshold)
-    feedback = feedback[feedback > 3e-9]
-    if len(feedback) == 0:
-        raise BenchError("no feedback edge from 3 to 60 ns with the reference held")
-    early, _ = loop_run(env, models, band, code, vctrl, 2e-9, 12e-9, f"receiver_delay{tag}", ["v(ref)"],
+
+def receiver_delay(env, models, band, code, vctrl, oscillator):
+    """Delay from the sine's rising zero crossing to the receiver's output edge, from a short
+    run with an early reference. The receiver and its loads are the same in every run."""
+    early, _ = loop_run(env, models, band, code, filter_state(vctrl), 2e-9, 12e-9, "receiver_delay", ["v(ref)"],
                         oscillator)
-    reference = measure.crossings(early["time"], early["v(ref)"], threshold)
+    reference = measure.crossings(early["time"], early["v(ref)"], env["vdd"] / 2)
     if len(reference) == 0:
         raise BenchError("no reference edge from the receiver within 10 ns of the sine's start")
-    delay = reference[0] - 2e-9 - LEAD_IN
-    start = feedback[0] - late - LEAD_IN - delay
-    if start < 0.5e-9:
-        raise BenchError(f"first feedback edge at {feedback[0] * 1e9:.2f} ns comes too early to lead it")
-    return start, feedback[0]
+    return reference[0] - 2e-9 - LEAD_IN
 
 
-def settling(wave, vdd):
-    """Lock, static phase error and power of a run, over its last reference cycles."""
+def first_feedback(wave, vdd):
+    feedback = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2)
+    feedback = feedback[feedback > 3e-9]
+    if len(feedback) == 0:
+        raise BenchError("no feedback edge after 3 ns with the reference held")
+    return float(feedback[0])
+
+
+def edges_and_errors(wave, vdd):
     threshold = vdd / 2
-    end = wave["time"][-1]
     reference = measure.crossings(wave["time"], wave["v(ref)"], threshold)
     feedback = measure.crossings(wave["time"], wave["v(fb)"], threshold)
     times, errors = measure.pair_edges(reference, feedback, PERIOD)
     if len(errors) == 0:
         raise BenchError("no feedback edge near any reference edge")
+    return reference, feedback, times, errors
+
+
+def search_point(env, models, band, code, vtune, index, previous):
+    """Frequency of the ring in the open loop with every block on transistors and the
+    filter floating at `vtune`, from a line through the ck0 edges of the later half of the
+    window, and its change from the earlier half. The run starts from the previous point's
+    snapshot when there is one, and ends with a snapshot of its own taken just after a
+    feedback edge, so the later half is what the next run starts from."""
+    vdd = env["vdd"]
+    length, settle = (SEARCH_TIME, SEARCH_SETTLE) if previous else (SEARCH_FIRST, SEARCH_FIRST_SETTLE)
+    wave, cpu = loop_run(env, models, band, code, filter_state(vtune), 1.0, length, f"lock_search{index}", None,
+                         idle_pump=True, snapshot=previous)
+    time = wave["time"]
+    edges = measure.crossings(time, wave["v(ck0)"], vdd / 2)
+    edges = edges[edges > settle]
+    # whole divider cycles only, since the divider's load on ck0 changes with its state
+    cycles = (len(edges) - 1) // RATIO
+    if cycles < 2:
+        raise BenchError(f"lock search point {index}: only {len(edges)} ck0 edges after {settle * 1e9:g} ns")
+    whole = edges[:cycles * RATIO + 1]
+    half = cycles // 2 * RATIO
+    early, _ = measure.edge_period(whole[:half + 1])
+    period, error = measure.edge_period(whole[-half - 1:])
+
+    feedback = measure.crossings(time, wave["v(fb)"], vdd / 2)
+    feedback = feedback[feedback > 3e-9]
+    feedback = feedback[feedback + SNAPSHOT_AFTER_FEEDBACK < time[-1]]
+    if len(feedback) < 2:
+        raise BenchError(f"lock search point {index}: fewer than two feedback edges")
+    taken = int(np.searchsorted(time, feedback[-1] + SNAPSHOT_AFTER_FEEDBACK))
+    following = feedback[-1] + (feedback[-1] - feedback[-2])
+    inside = (time >= whole[0]) & (time <= whole[-1])
+    offset = 1e6 * (1 / period / TARGET_HZ - 1)
+    uncertainty = 1e6 * error / period
+    drift = 1e6 * (early / period - 1)
     return {
-        "first_error": errors[0],
+        "vctrl": vtune,
+        "vtune_mean": float(np.mean(wave["v(xtraclk.vtune)"][inside])),
+        "frequency": 1 / period,
+        "error_ppm": offset,
+        "uncertainty_ppm": uncertainty,
+        "drift_ppm": drift,
+        "bound_ppm": abs(offset) + 2 * uncertainty,
+        "first_feedback": float(following - time[taken]),
+        "snapshot": snapshot(wave, taken),
+        "cpu": cpu,
+    }
+
+
+def lock_search(env, models, band, code, guess, slope):
+    """Newton search of the filter voltage at which the transistor ring, with every load it
+    has in the loop, runs at TARGET_HZ within LOCK_TOLERANCE. The bound of a point is its
+    offset plus twice the standard error of its period. Each step aims at the frequency
+    that the ring will reach if it drifts on as it did over the last window, and takes its
+    slope from the latest point at least 1 mV away, or from the gain measurement until
+    there is one, since a slow drift of the ring can swamp the change of a small step."""
+    points = []
+    voltage = guess
+    previous = None
+    for index in range(SEARCH_POINTS):
+        point = search_point(env, models, band, code, voltage, index, previous)
+        points.append(point)
+        previous = point["snapshot"]
+        print(f"lock search {index}: vctrl {voltage:.6f} V, {point['error_ppm']:+.1f} ppm "
+              f"(+/- {point['uncertainty_ppm']:.1f}, {point['drift_ppm']:+.1f} over the window), "
+              f"{point['cpu']:.0f} s", file=sys.stderr)
+        if point["bound_ppm"] < 0.5e6 * LOCK_TOLERANCE:
+            break
+        # a ring that still drifts over twice the tolerance after a chained point will not
+        # settle within the points left, so the search ends and reports the drift
+        if index >= 1 and abs(point["drift_ppm"]) > 2e6 * LOCK_TOLERANCE:
+            break
+        local = slope
+        apart = [other for other in points[:-1] if abs(other["vctrl"] - point["vctrl"]) > 1e-3]
+        if apart:
+            other = apart[-1]
+            secant = (point["frequency"] - other["frequency"]) / (point["vctrl"] - other["vctrl"])
+            if 0.25 * slope < secant < 4 * slope:
+                local = secant
+        expected = point["frequency"] * (1 + 1e-6 * point["drift_ppm"])
+        voltage = min(max(voltage + (TARGET_HZ - expected) / local, 0.0), env["vdd"])
+    best = min(points, key=lambda point: point["bound_ppm"])
+    best["found"] = bool(best["bound_ppm"] <= 1e6 * LOCK_TOLERANCE and abs(best["drift_ppm"]) <= 1e6 * LOCK_TOLERANCE)
+    return best, points
+
+
+def settling_run(env, models, band, code, vctrl, slope, delay):
+    """Loop from the preset, oscillator and divider as the fitted phase integrator."""
+    vdd = env["vdd"]
+    oscillator = (TARGET_HZ, slope, vctrl)
+    free, _ = loop_run(env, models, band, code, filter_state(vctrl), 1.0, 30e-9, "settle_free", ["v(fb)"], oscillator)
+    start = reference_start(first_feedback(free, vdd), FEEDBACK_LATE, delay)
+    vectors = ["v(ref)", "v(fb)", *(f"v({node})" for node in FILTER_NODES.values())]
+    wave, cpu = loop_run(env, models, band, code, filter_state(vctrl), start, SETTLE_TIME, "settle", vectors,
+                         oscillator)
+    reference, feedback, times, errors = edges_and_errors(wave, vdd)
+    np.savetxt(env["folder"] / "settle_edges.txt", np.column_stack((times, errors)), header="reference_s error_s")
+    # filter voltages just ahead of the last comparison, relative to the fitted lock voltage
+    before = times[-1] - 0.5e-9
+    offsets = {name: float(np.interp(before, wave["time"], wave[f"v({node})"])) - vctrl
+               for name, node in FILTER_NODES.items()}
+    return {
+        "cpu": cpu,
+        "length": float(wave["time"][-1]),
+        "first_error": float(errors[0]),
         "locked": measure.is_locked(reference, feedback, PERIOD),
         "error": measure.static_phase_error(reference, feedback, PERIOD),
         "magnitude": measure.phase_error_magnitude(reference, feedback, PERIOD),
-        "power": -measure.average_power(wave["time"], wave["i(vdd)"], vdd, end - POWER_WINDOW, end),
-        "edges": np.column_stack((times, errors)),
+        "drift": measure.mean_drift(errors[-20:]),
+        "final_error": float(np.mean(errors[-10:])),
+        "offsets": offsets,
     }
 
 
-def transistor_check(wave, vdd, start):
-    """Counts and correction of the ten cycles on transistors started in lock.
+def pump_directions(wave, times, errors):
+    """Change of vctrl across each comparison, from just before the earlier edge to 1 ns
+    after the later one, when the pump pulse is over."""
+    vctrl = wave["v(xtraclk.vctrl)"]
+    steps = []
+    for reference, error in zip(times, errors):
+        before = np.interp(reference + min(error, 0.0) - 0.2e-9, wave["time"], vctrl)
+        after = np.interp(reference + max(error, 0.0) + 1e-9, wave["time"], vctrl)
+        steps.append(after - before)
+    return np.array(steps)
 
-    Every feedback period from the first reference edge on must hold exactly RATIO
-    oscillator cycles, and the first comparison, with the feedback late, must pump vctrl up.
-    The error over the ten cycles also follows any small frequency offset of the preset
-    vctrl, so it is printed but not judged."""
-    threshold = vdd / 2
-    reference = measure.crossings(wave["time"], wave["v(ref)"], threshold)
-    feedback = measure.crossings(wave["time"], wave["v(fb)"], threshold)
-    clock = measure.crossings(wave["time"], wave["v(ck0)"], threshold)
-    first = reference[reference > start][0]
-    counted = feedback[feedback > first - PERIOD / 2]
-    counts = [int(np.count_nonzero((clock > early) & (clock <= late)))
-              for early, late in zip(counted, counted[1:])]
-    paired = feedback[feedback > first][0]
-    before = np.interp(first - 0.2e-9, wave["time"], wave["v(xtraclk.vctrl)"])
-    after = np.interp(paired + 1e-9, wave["time"], wave["v(xtraclk.vctrl)"])
-    times, errors = measure.pair_edges(reference, feedback, PERIOD)
+
+def step_run(env, models, band, code, lock, delay):
+    """Every block on transistors from the lock voltage, feedback FEEDBACK_LATE late."""
+    vdd = env["vdd"]
+    start = reference_start(lock["first_feedback"], FEEDBACK_LATE, delay)
+    stop = lock["first_feedback"] + (STEP_CYCLES - 1) * PERIOD + 3e-9
+    wave, cpu = loop_run(env, models, band, code, filter_state(lock["vctrl"]), start, stop, "step",
+                         ["v(ref)", "v(fb)", "v(ck0)", "v(xtraclk.vctrl)"], snapshot=lock["snapshot"])
+    reference, feedback, times, errors = edges_and_errors(wave, vdd)
+    if len(errors) < STEP_CYCLES:
+        raise BenchError(f"step run: {len(errors)} comparisons, {STEP_CYCLES} needed")
+    times, errors = times[:STEP_CYCLES], errors[:STEP_CYCLES]
+    np.savetxt(env["folder"] / "step_edges.txt", np.column_stack((times, errors)), header="reference_s error_s")
+
+    clock = measure.crossings(wave["time"], wave["v(ck0)"], vdd / 2)
+    counted = feedback[feedback > times[0] - PERIOD / 2]
+    counts = [int(np.count_nonzero((clock > early) & (clock <= late))) for early, late in zip(counted, counted[1:])]
+
+    steps = pump_directions(wave, times, errors)
+    late = errors >= SIGN_THRESHOLD
+    early = errors <= -SIGN_THRESHOLD
     return {
-        "corrected": after > before,
-        "last_error": errors[-1],
+        "cpu": cpu,
+        "errors": errors,
         "counts": counts,
-        "count_ok": len(counts) >= CHECK_CYCLES - 2 and all(count == RATIO for count in counts),
-        "step": after - before,
-        "first_error": errors[0],
-        "max_error": float(np.max(np.abs(errors))),
+        "count_ok": len(counts) >= STEP_CYCLES - 1 and all(count == RATIO for count in counts),
+        "up_ok": bool(late[0] and np.all(steps[late] > 0)),
+        "down_ok": bool(np.any(early) and np.all(steps[early] < 0)),
+        "early_edges": int(np.count_nonzero(early)),
+        "first_step": float(steps[0]),
     }
+
+
+def judge_step(step, model, linear):
+    """The step run passes on its count, its correction both ways, and an error inside the
+    envelope of the loop model's response, or of the linear loop's while there is no model."""
+    reference = model["errors"] if model["errors"] is not None else linear(step["errors"][0], STEP_CYCLES)
+    step["reference"] = "loop model" if model["errors"] is not None else "linear loop"
+    step["linear"] = linear(step["errors"][0], STEP_CYCLES)
+    step["enveloped"] = measure.within_envelope(step["errors"], reference, ENVELOPE_MARGIN)
+    step["passed"] = step["count_ok"] and step["up_ok"] and step["down_ok"] and step["enveloped"]
+    step["agreement"] = None if model["errors"] is None else measure.step_error_pct(model["errors"], step["errors"])
+
+
+
+def spe_run(env, models, band, code, lock, delay, settle, fitted):
+    """Every block on transistors from the settled filter voltages and phase offset, moved
+    from the fitted lock voltage to the searched one."""
+    vdd = env["vdd"]
+    shift = lock["vctrl"] - fitted
+    state = {name: fitted + offset + shift for name, offset in settle["offsets"].items()}
+    start = reference_start(lock["first_feedback"], settle["final_error"], delay)
+    stop = lock["first_feedback"] + SPE_CYCLES * PERIOD + 3e-9
+    wave, cpu = loop_run(env, models, band, code, state, start, stop, "spe",
+                         ["v(ref)", "v(fb)", "v(xtraclk.vctrl)", "i(vdd)"], snapshot=lock["snapshot"])
+    reference, feedback, times, errors = edges_and_errors(wave, vdd)
+    if len(errors) < SPE_CYCLES:
+        raise BenchError(f"static phase error run: {len(errors)} comparisons, {SPE_CYCLES} needed")
+    np.savetxt(env["folder"] / "spe_edges.txt", np.column_stack((times, errors)), header="reference_s error_s")
+    first = times[0]
+    judged_reference = reference[(reference >= first) & (reference <= times[SPE_CYCLES - 1])]
+    judged_feedback = feedback[feedback >= first - PERIOD / 2][:SPE_CYCLES + 1]
+    errors = errors[:SPE_CYCLES]
+    end = wave["time"][-1]
+    return {
+        "cpu": cpu,
+        "start_error": settle["final_error"],
+        "first_error": float(errors[0]),
+        "error": float(np.mean(errors[-10:])),
+        "drift": measure.mean_drift(errors),
+        "locked": (len(judged_feedback) == SPE_CYCLES + 1
+                   and measure.is_locked(judged_reference, judged_feedback, PERIOD, cycles=SPE_CYCLES)),
+        "power": -measure.average_power(wave["time"], wave["i(vdd)"], vdd, end - 10 * PERIOD, end),
+    }
+
+
+def model_response(env, band):
+    """Phase errors of the loop model from the same start as the step run, fitted to the
+    cells at this corner in its own folder. Without the model's code the errors are None."""
+    if not all(importlib.util.find_spec(name) for name in ("traclk.model_loop", "traclk.block_fit")):
+        return {"errors": None, "reason": "the loop model's code is not in this tree", "wall": 0.0}
+    from traclk import model_loop
+    from traclk.block_fit import block_fit
+
+    folder = env["folder"] / "model"
+    folder.mkdir(exist_ok=True)
+    began = time.monotonic()
+    # a failure of the model leaves step_error_pct unprinted, so that row fails, but must
+    # not void the transistor figures of the same bench
+    try:
+        fit, _, _ = block_fit({**env, "folder": folder})
+        errors = model_loop.step_response(fit, folder, band, RATIO, offset=FEEDBACK_LATE, cycles=STEP_CYCLES)
+    except Exception as failure:
+        return {"errors": None, "reason": f"the loop model failed ({type(failure).__name__}: {failure})",
+                "wall": time.monotonic() - began}
+    return {"errors": np.asarray(errors), "reason": "", "wall": time.monotonic() - began}
+
+
+def save(env, name, values):
+    (env["folder"] / f"{name}.json").write_text(json.dumps(values, indent=1, default=float))
+
+
+def load(env, name):
+    path = env["folder"] / f"{name}.json"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: run --part {name} first in the same folder")
+    return json.loads(path.read_text())
+
+
+def figure(name, value, digits=2):
+    print(f"{name} = {value:.{digits}f}")
+
+
+def prelim(env, models, pool):
+    code = RATIO
+    band = preset_band(env, models)
+    gain_job = pool.submit(oscillator_gain, env, models, band)
+    pump_job = pool.submit(pump_measurement, env, models, code)
+    gain, slope, vctrl = gain_job.result()
+    current, resistance, capacitance = pump_job.result()
+    delay = receiver_delay(env, models, band, code, vctrl, (TARGET_HZ, slope, vctrl))
+    return {"band": band, "code": code, "gain": gain, "slope": slope, "vctrl": vctrl, "current": abs(current),
+            "resistance": resistance, "capacitance": capacitance, "delay": delay}
+
+
+def linear_model(values):
+    def errors(step, cycles):
+        return measure.linear_loop_errors(step, cycles, PERIOD, values["current"], values["resistance"],
+                                          values["capacitance"], values["gain"], SHUNT_CAPACITANCE)
+    return errors
+
+
+def print_prelim(values):
+    print(f"preset_band = {values['band']}")
+    figure("preset_vctrl_v", values["vctrl"], 4)
+    figure("kvco_frac_per_v", values["gain"], 4)
+    figure("pump_ua", values["current"] * 1e6, 3)
+    figure("r1_kohm", values["resistance"] / 1e3, 3)
+    figure("c1_pf", values["capacitance"] * 1e12, 3)
+    figure("loop_product", values["current"] / values["code"] * values["resistance"] * values["gain"], 5)
+    figure("receiver_delay_ps", values["delay"] * 1e12, 1)
+
+
+def print_search(lock, points):
+    figure("lock_vctrl_v", lock["vctrl"], 6)
+    figure("lock_error_ppm", lock["error_ppm"], 1)
+    figure("lock_drift_ppm", lock["drift_ppm"], 1)
+    figure("lock_uncertainty_ppm", lock["uncertainty_ppm"], 1)
+    figure("lock_bound_ppm", lock["bound_ppm"], 1)
+    print(f"lock_found = {int(lock['found'])}")
+    print(f"lock_points = {len(points)}")
+    if not lock["found"]:
+        print(f"the lock search ended {lock['bound_ppm']:.1f} ppm from {TARGET_HZ / 1e6:g} MHz at worst, with "
+              f"the ring moving {lock['drift_ppm']:.1f} ppm over the window, against {LOCK_TOLERANCE * 1e6:g} ppm "
+              "allowed for each, so the transistor runs do not start in lock")
+    figure("search_cpu_s", sum(point["cpu"] for point in points), 1)
+
+
+def print_settle(settle):
+    figure("settle_cpu_s", settle["cpu"], 1)
+    figure("settle_us", settle["length"] * 1e6, 2)
+    figure("settle_first_error_ps", settle["first_error"] * 1e12, 1)
+    print(f"settle_locked = {int(settle['locked'])}")
+    figure("settle_phase_error_signed_ps", settle["error"] * 1e12)
+    figure("settle_phase_error_ps", settle["magnitude"] * 1e12)
+    figure("settle_drift_ps", settle["drift"] * 1e12)
+
+
+def print_step(step, model):
+    figure("step_cpu_s", step["cpu"], 1)
+    print(f"step_count_ok = {int(step['count_ok'])}")
+    figure("step_first_error_ps", step["errors"][0] * 1e12, 1)
+    figure("step_first_vctrl_mv", step["first_step"] * 1e3)
+    print(f"step_up_ok = {int(step['up_ok'])}")
+    print(f"step_early_edges = {step['early_edges']}")
+    print(f"step_down_ok = {int(step['down_ok'])}")
+    figure("step_min_error_ps", float(np.min(step["errors"])) * 1e12, 1)
+    figure("step_last_error_ps", step["errors"][-1] * 1e12, 1)
+    print(f"step_enveloped = {int(step['enveloped'])}")
+    print(f"step envelope from the {step['reference']}")
+    figure("linear_step_error_pct", measure.step_error_pct(step["linear"], step["errors"]), 1)
+    print("linear_step_error_pct compares the step run with a linear loop of the measured pump current, "
+          "R1, C1 and oscillator gain")
+    if step["agreement"] is None:
+        print(f"no step_error_pct, since {model['reason']}")
+    else:
+        # the model's own runs share this process, so its time is wall time
+        figure("model_wall_s", model["wall"], 1)
+        figure("model_first_error_ps", model["errors"][0] * 1e12, 1)
+        figure("step_error_pct", step["agreement"], 1)
+
+
+def print_spe(spe):
+    figure("spe_cpu_s", spe["cpu"], 1)
+    figure("spe_start_error_ps", spe["start_error"] * 1e12)
+    figure("spe_first_error_ps", spe["first_error"] * 1e12)
+    print(f"spe_locked = {int(spe['locked'])}")
+    figure("spe_phase_error_signed_ps", spe["error"] * 1e12)
+    figure("spe_drift_ps", spe["drift"] * 1e12)
+
+
+def whole_bench(env, models):
+    began = time.monotonic()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        values = prelim(env, models, pool)
+        prelim_cpu = CPU["seconds"]
+        band, code = values["band"], values["code"]
+        print_prelim(values)
+        sys.stdout.flush()
+
+        # search then step run, settling run then static phase error run, and the model
+        search_job = pool.submit(lock_search, env, models, band, code, values["vctrl"], values["slope"])
+        settle_job = pool.submit(settling_run, env, models, band, code, values["vctrl"], values["slope"],
+                                 values["delay"])
+        model_job = pool.submit(model_response, env, band)
+
+        def after_search():
+            lock, _ = search_job.result()
+            return step_run(env, models, band, code, lock, values["delay"])
+
+        step_job = pool.submit(after_search)
+        settle = settle_job.result()
+        lock, points = search_job.result()
+        spe_job = pool.submit(spe_run, env, models, band, code, lock, values["delay"], settle, values["vctrl"])
+        step = step_job.result()
+        model = model_job.result()
+        spe = spe_job.result()
+
+    judge_step(step, model, linear_model(values))
+    figure("prelim_cpu_s", prelim_cpu, 1)
+    print_search(lock, points)
+    print_settle(settle)
+    print_step(step, model)
+    print_spe(spe)
+    report(lock, settle, step, spe)
+    figure("wall_s", time.monotonic() - began, 0)
+
+
+def report(lock, settle, step, spe):
+    settled = abs(settle["drift"]) <= DRIFT_LIMIT
+    accepted = abs(spe["drift"]) <= DRIFT_LIMIT
+    if not settled:
+        print(f"the settling run still moves {settle['drift'] * 1e12:.2f} ps between its last two ten-cycle means, "
+              f"over the {DRIFT_LIMIT * 1e12:g} ps allowed, so it is not settled")
+    print(f"locked = {int(lock['found'] and settle['locked'] and settled and spe['locked'] and step['passed'])}")
+    if accepted:
+        figure("phase_error_ps", abs(spe["error"]) * 1e12)
+    else:
+        print(f"cycles 11 to 20 of the static phase error run differ from cycles 1 to 10 by "
+              f"{spe['drift'] * 1e12:.2f} ps, over the {DRIFT_LIMIT * 1e12:g} ps allowed, so the "
+              f"{abs(spe['error']) * 1e12:.2f} ps it reads is not accepted")
+        print("phase_error_ps = nan")
+    figure("power_mw", spe["power"] * 1e3, 3)
+
+
+def one_part(env, models, part):
+    if part == "prelim":
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            values = prelim(env, models, pool)
+        save(env, "prelim", values)
+        print_prelim(values)
+        return
+    values = load(env, "prelim")
+    band, code = values["band"], values["code"]
+    if part == "search":
+        lock, points = lock_search(env, models, band, code, values["vctrl"], values["slope"])
+        save(env, "search", {"lock": lock, "points": points})
+        print_search(lock, points)
+    elif part == "settle":
+        settle = settling_run(env, models, band, code, values["vctrl"], values["slope"], values["delay"])
+        save(env, "settle", settle)
+        print_settle(settle)
+    elif part == "step":
+        lock = load(env, "search")["lock"]
+        step = step_run(env, models, band, code, lock, values["delay"])
+        model = model_response(env, band)
+        judge_step(step, model, linear_model(values))
+        print_step(step, model)
+    elif part == "spe":
+        lock = load(env, "search")["lock"]
+        spe = spe_run(env, models, band, code, lock, values["delay"], load(env, "settle"), values["vctrl"])
+        print_spe(spe)
+        figure("power_mw", spe["power"] * 1e3, 3)
+
+
+def whole_loop(env, models, slice_ns):
+    """The whole transistor loop from the preset for RUN_TIME, or a slice of it for its points per ns."""
+    vdd = env["vdd"]
+    code = RATIO
+    band = preset_band(env, models)
+    gain, slope, vctrl = oscillator_gain(env, models, band)
+    delay = receiver_delay(env, models, band, code, vctrl, (TARGET_HZ, slope, vctrl))
+    free, _ = loop_run(env, models, band, code, filter_state(vctrl), 1.0, 60e-9, "free", ["v(fb)"])
+    first = first_feedback(free, vdd)
+    start = reference_start(first, FEEDBACK_LATE, delay)
+    stop = RUN_TIME if slice_ns is None else first + slice_ns * 1e-9
+    wave, cpu = loop_run(env, models, band, code, filter_state(vctrl), start, stop, "loop",
+                         ["v(ref)", "v(fb)", "v(xtraclk.vctrl)", "i(vdd)"])
+    figure("loop_cpu_s", cpu, 1)
+    if slice_ns is not None:
+        figure("points_per_ns", np.count_nonzero(wave["time"] > first) / slice_ns, 1)
+        return
+    reference, feedback, times, errors = edges_and_errors(wave, vdd)
+    np.savetxt(env["folder"] / "edges.txt", np.column_stack((times, errors)), header="reference_s error_s")
+    end = wave["time"][-1]
+    figure("first_error_ps", errors[0] * 1e12, 1)
+    print(f"locked = {int(measure.is_locked(reference, feedback, PERIOD))}")
+    figure("phase_error_ps", measure.phase_error_magnitude(reference, feedback, PERIOD) * 1e12)
+    figure("phase_error_signed_ps", measure.static_phase_error(reference, feedback, PERIOD) * 1e12)
+    figure("drift_ps", measure.mean_drift(errors[-20:]) * 1e12)
+    figure("power_mw", -measure.average_power(wave["time"], wave["i(vdd)"], vdd, end - POWER_WINDOW, end) * 1e3, 3)
 
 
 def main():
@@ -395,76 +868,20 @@ def main():
     parser.add_argument("--full", action="store_true", help="run the whole transistor loop for 2 us")
     parser.add_argument("--slice", type=float, default=None,
                         help="run only this many ns of the whole loop and print points per ns")
+    parser.add_argument("--part", choices=PARTS,
+                        help="run one part alone, reading what earlier parts left in the run folder")
     options = parser.parse_args()
     models = {name for name in options.models.split(",") if name}
     unknown = models - set(BLOCKS)
     if unknown:
         raise BenchError(f"no behavioural stand-in for {', '.join(sorted(unknown))}")
     env = environment()
-    vdd = env["vdd"]
-    code = RATIO
-
-    band = preset_band(env, models)
-    gain, slope, vctrl = oscillator_gain(env, models, band)
-    pump_current, resistance = pump_measurement(env, models, code)
-    unit = abs(pump_current) / code
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
-    print(f"kvco_frac_per_v = {gain:.4f}")
-    print(f"pump_ua = {abs(pump_current) * 1e6:.3f}")
-    print(f"r1_kohm = {resistance / 1e3:.3f}")
-    print(f"loop_product = {unit * resistance * gain:.5f}")
-
     if options.full or options.slice is not None:
-        start, first_feedback = start_time(env, models, band, code, vctrl, FEEDBACK_LATE)
-        stop = RUN_TIME if options.slice is None else first_feedback + options.slice * 1e-9
-        wave, cpu = loop_run(env, models, band, code, vctrl, start, stop, "loop",
-                             ["v(ref)", "v(fb)", "v(xtraclk.vctrl)", "i(vdd)"])
-        print(f"loop_cpu_s = {cpu:.1f}")
-        if options.slice is not None:
-            inside = wave["time"] > first_feedback
-            print(f"points_per_ns = {np.count_nonzero(inside) / options.slice:.1f}")
-            return
-        result = settling(wave, vdd)
-        np.savetxt(env["folder"] / "edges.txt", result["edges"], header="reference_s error_s")
-        print(f"first_error_ps = {result['first_error'] * 1e12:.1f}")
-        print(f"locked = {int(result['locked'])}")
-        print(f"phase_error_ps = {result['magnitude'] * 1e12:.2f}")
-        print(f"phase_error_signed_ps = {result['error'] * 1e12:.2f}")
-        print(f"power_mw = {result['power'] * 1e3:.3f}")
-        return
-
-    # settling run, oscillator and divider fitted to the measurement above
-    oscillator = (TARGET_HZ, slope, vctrl)
-    start, _ = start_time(env, models, band, code, vctrl, FEEDBACK_LATE, oscillator, "_settle")
-    wave, cpu = loop_run(env, models, band, code, vctrl, start, RUN_TIME, "settle",
-                         ["v(ref)", "v(fb)", "v(xtraclk.vctrl)", "i(vdd)"], oscillator)
-    settle = settling(wave, vdd)
-    np.savetxt(env["folder"] / "settle_edges.txt", settle["edges"], header="reference_s error_s")
-    print(f"settle_cpu_s = {cpu:.1f}")
-    print(f"settle_first_error_ps = {settle['first_error'] * 1e12:.1f}")
-    print(f"settle_locked = {int(settle['locked'])}")
-    print(f"settle_phase_error_signed_ps = {settle['error'] * 1e12:.2f}")
-
-    # ten cycles with every block on transistors
-    start, first_feedback = start_time(env, models, band, code, vctrl, CHECK_LATE, tag="_check")
-    stop = first_feedback + CHECK_CYCLES * PERIOD
-    wave, cpu = loop_run(env, models, band, code, vctrl, start, stop, "check",
-                         ["v(ref)", "v(fb)", "v(ck0)", "v(xtraclk.vctrl)", "i(vdd)"])
-    check = transistor_check(wave, vdd, start)
-    end = wave["time"][-1]
-    power = -measure.average_power(wave["time"], wave["i(vdd)"], vdd, end - 5 * PERIOD, end)
-    print(f"check_cpu_s = {cpu:.1f}")
-    print(f"check_count_ok = {int(check['count_ok'])}")
-    print(f"check_first_error_ps = {check['first_error'] * 1e12:.1f}")
-    print(f"check_step_mv = {check['step'] * 1e3:.2f}")
-    print(f"check_last_error_ps = {check['last_error'] * 1e12:.1f}")
-    print(f"check_max_error_ps = {check['max_error'] * 1e12:.1f}")
-    print(f"check_corrected = {int(check['corrected'])}")
-
-    print(f"locked = {int(settle['locked'] and check['count_ok'] and check['corrected'])}")
-    print(f"phase_error_ps = {settle['magnitude'] * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+        whole_loop(env, models, options.slice)
+    elif options.part:
+        one_part(env, models, options.part)
+    else:
+        whole_bench(env, models)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from traclk.measure import crossings, frequency  # noqa: E402
+from traclk.measure import band_overlap_pct, crossings, frequency, largest_step_pct, smallest_step_pct  # noqa: E402
 from traclk.waveform import read_wrdata  # noqa: E402
 
 BANDS = range(16)
@@ -212,8 +212,8 @@ def main():
         if not low[band] < at_mid[band] < high[band]:
             raise BenchError(f"band {band} does not rise with vtune: {low[band] / 1e6:.1f}, "
                              f"{at_mid[band] / 1e6:.1f}, {high[band] / 1e6:.1f} MHz")
-    overlaps = [(high[band] - low[band + 1]) / (high[band] - low[band]) for band in BANDS[:-1]]
-    steps = [at_mid[band + 1] / at_mid[band] - 1 for band in BANDS[:-1]]
+    overlap = band_overlap_pct([(low[band], high[band]) for band in BANDS])
+    mid_frequencies = [at_mid[band] for band in BANDS]
     kvco = (sweep[(FIXED_BAND, VTUNE_MID + KVCO_STEP)] - sweep[(FIXED_BAND, VTUNE_MID - KVCO_STEP)]) \
         / (2 * KVCO_STEP) / at_mid[FIXED_BAND]
 
@@ -235,9 +235,9 @@ def main():
     figures = [
         ("fmin_mhz", low[0] / 1e6),
         ("fmax_mhz", high[15] / 1e6),
-        ("overlap_pct", 100 * min(overlaps)),
-        ("step_max_pct", 100 * max(steps)),
-        ("step_min_pct", 100 * min(steps)),
+        ("overlap_pct", overlap),
+        ("step_max_pct", largest_step_pct(mid_frequencies)),
+        ("step_min_pct", smallest_step_pct(mid_frequencies)),
         ("f_vtune0_mhz", sweep[(0, 0.0)] / 1e6),
         ("f_fixed_mhz", at_mid[FIXED_BAND] / 1e6),
         ("kvco_frac_per_v", kvco),

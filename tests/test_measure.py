@@ -128,3 +128,141 @@ def test_largest_step_in_either_order():
     assert measure.largest_step_pct([600.0, 630.0, 700.0]) == pytest.approx(100 * 70 / 630)
     assert measure.largest_step_pct([600.0, 670.0, 700.0]) == pytest.approx(100 * 70 / 600)
     assert measure.largest_step_pct([700.0, 630.0, 600.0]) == pytest.approx(100 * 70 / 630)
+
+
+def test_lock_refuses_periods_off_by_more_than_the_tolerance():
+    reference = edges_of(50e6, 60)
+    # alternating 15 ps gives periods 30 ps (0.15 %) off, 8 ps gives 16 ps (0.08 %)
+    assert not measure.is_locked(reference, reference + np.where(np.arange(60) % 2, 15e-12, -15e-12), 20e-9)
+    assert measure.is_locked(reference, reference + np.where(np.arange(60) % 2, 8e-12, -8e-12), 20e-9)
+
+
+def test_lock_judges_the_last_periods():
+    reference = edges_of(50e6, 60)
+    wobble = np.where(np.arange(60) % 2, 30e-12, -30e-12)
+    settled_late = reference + np.where(np.arange(60) < 39, wobble, 20e-12)
+    assert measure.is_locked(reference, settled_late, 20e-9)
+    unsettled_late = reference + np.where(np.arange(60) < 39, 20e-12, wobble / 2)
+    assert not measure.is_locked(reference, unsettled_late, 20e-9)
+
+
+def test_lock_window_is_100_ps():
+    reference = edges_of(50e6, 60)
+    assert not measure.is_locked(reference, reference + 120e-12, 20e-9)
+    assert not measure.is_locked(reference, reference - 120e-12, 20e-9)
+    assert measure.is_locked(reference, reference - 95e-12, 20e-9)
+
+
+def test_magnitude_is_size_of_mean_not_mean_of_sizes():
+    reference = edges_of(50e6, 40)
+    alternating = np.where(np.arange(40) % 2, 30e-12, -10e-12)
+    assert measure.phase_error_magnitude(reference, reference + alternating, 20e-9) == pytest.approx(10e-12, abs=1e-15)
+    assert measure.phase_error_magnitude(reference, reference - alternating, 20e-9) == pytest.approx(10e-12, abs=1e-15)
+
+
+def test_frequency_skips_first_edges():
+    # three cycles at 400 MHz, then 800 MHz: rising edges at 2.5, 5.0, 7.5, 8.75 ns and on
+    time = np.linspace(0, 40e-9, 40001)
+    phase = np.where(time < 7.5e-9, time * 400e6, 3 + (time - 7.5e-9) * 800e6)
+    value = np.where(phase % 1.0 < 0.5, 1.8, 0.0)
+    assert measure.frequency(time, value, 0.9) == pytest.approx(800e6, rel=1e-4)
+    assert measure.frequency(time, value, 0.9, skip=0) < 790e6
+
+
+def test_pairing_window_is_half_a_period():
+    reference = np.array([0.0, 20e-9, 40e-9])
+    times, errors = measure.pair_edges(reference, np.array([13e-9]), 20e-9)
+    assert times == pytest.approx([20e-9]) and errors == pytest.approx([-7e-9])
+    times, errors = measure.pair_edges(reference, np.array([7e-9]), 20e-9)
+    assert times == pytest.approx([0.0]) and errors == pytest.approx([7e-9])
+
+
+def test_smallest_step_in_either_order():
+    assert measure.smallest_step_pct([600.0, 630.0, 700.0]) == pytest.approx(100 * 30 / 600)
+    assert measure.smallest_step_pct([600.0, 670.0, 700.0]) == pytest.approx(100 * 30 / 670)
+    assert measure.smallest_step_pct([600.0, 650.0, 640.0]) == pytest.approx(-100 * 10 / 640)
+    with pytest.raises(ValueError):
+        measure.smallest_step_pct([600.0])
+
+
+def test_edge_period_of_known_edges():
+    edges = 3e-9 + 1.25e-9 * np.arange(48)
+    period, error = measure.edge_period(edges)
+    assert period == pytest.approx(1.25e-9, rel=1e-12)
+    assert error < 1e-18
+    # 1 ps of alternating error moves a 48-edge line by well under 10 ppm
+    period, error = measure.edge_period(edges + np.where(np.arange(48) % 2, 1e-12, -1e-12))
+    assert abs(period / 1.25e-9 - 1) < 1e-5
+    assert 0 < error < 1e-5 * 1.25e-9
+    with pytest.raises(ValueError):
+        measure.edge_period(edges[:3])
+
+
+def test_drift_is_last_mean_less_the_one_before():
+    errors = np.concatenate((np.full(5, 99e-12), np.full(10, 10e-12), np.full(10, 13e-12)))
+    assert measure.mean_drift(errors) == pytest.approx(3e-12, abs=1e-16)
+    assert measure.mean_drift(errors[::-1][:20]) == pytest.approx(-3e-12, abs=1e-16)
+    with pytest.raises(ValueError):
+        measure.mean_drift(errors[:19])
+
+
+def test_linear_loop_first_correction():
+    # a 1 ns pulse of 10 uA into 0.1 pF and 10 kohm, over a 100 ns period, moves the
+    # oscillator phase by 0.5/V x 10 fC x 10 kohm = 50 ps
+    errors = measure.linear_loop_errors(1e-9, 3, 100e-9, 10e-6, 10e3, 1e-6, 0.5, 0.1e-12)
+    assert errors[0] == pytest.approx(1e-9)
+    assert errors[1] == pytest.approx(950e-12, abs=1e-14)
+    doubled = measure.linear_loop_errors(1e-9, 3, 100e-9, 10e-6, 10e3, 1e-6, 0.5, 0.1e-12, scale=2)
+    assert doubled[1] == pytest.approx(900e-12, abs=1e-14)
+    early = measure.linear_loop_errors(-1e-9, 3, 100e-9, 10e-6, 10e3, 1e-6, 0.5, 0.1e-12)
+    assert early[1] == pytest.approx(-950e-12, abs=1e-14)
+    with pytest.raises(ValueError):
+        measure.linear_loop_errors(1e-9, 3, 100e-9, -10e-6, 10e3, 1e-6, 0.5, 0.1e-12)
+
+
+def loop_step(scale=1.0):
+    return measure.linear_loop_errors(1e-9, 20, 20e-9, 26.7e-6, 18e3, 20e-12, 0.48, 0.5e-12, scale)
+
+
+def test_linear_loop_overshoots_after_a_late_step():
+    errors = loop_step()
+    assert np.all(np.diff(errors[:8]) < 0)
+    assert errors.min() < -100e-12
+
+
+def test_agreement_rejects_twice_and_half_the_gain():
+    transistor = loop_step()
+    assert measure.step_error_pct(loop_step(2.0), transistor) == pytest.approx(46, abs=2)
+    assert measure.step_error_pct(loop_step(0.5), transistor) == pytest.approx(56, abs=2)
+    assert measure.step_error_pct(loop_step(1.1), transistor) == pytest.approx(7.5, abs=1)
+    assert measure.step_error_pct(loop_step(0.9), transistor) == pytest.approx(7.5, abs=1)
+
+
+def test_agreement_is_over_the_transistor_rms():
+    transistor = np.linspace(1e-9, 0, 20)
+    assert measure.step_error_pct(2 * transistor, transistor) == pytest.approx(100)
+    assert measure.step_error_pct(transistor, 2 * transistor) == pytest.approx(50)
+    # only the first 20 comparisons count
+    longer = np.concatenate((transistor, np.full(10, 1e-6)))
+    assert measure.step_error_pct(longer, transistor) == pytest.approx(0)
+
+
+def test_agreement_refuses_bad_input():
+    transistor = loop_step()
+    with pytest.raises(ValueError):
+        measure.step_error_pct(transistor[:19], transistor)
+    with pytest.raises(ValueError):
+        measure.step_error_pct(np.where(np.arange(20) == 3, np.nan, transistor), transistor)
+    with pytest.raises(ValueError):
+        measure.step_error_pct(transistor, np.zeros(20))
+
+
+def test_envelope_takes_the_largest_later_model_error():
+    model = np.array([1000, 500, -150, -100, 50]) * 1e-12
+    # envelope 1000, 500, 150, 100 and 50 ps, each widened by 100 ps
+    assert measure.within_envelope(np.array([1000, 600, 240, -190, 140]) * 1e-12, model, 100e-12)
+    assert not measure.within_envelope(np.array([1000, 600, 240, -210, 140]) * 1e-12, model, 100e-12)
+    assert not measure.within_envelope(np.array([1000, 600, 240, -190, 160]) * 1e-12, model, 100e-12)
+    assert not measure.within_envelope(loop_step(0.5), loop_step(), 100e-12)
+    with pytest.raises(ValueError):
+        measure.within_envelope(model, model[:3], 100e-12)

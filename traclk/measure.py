@@ -119,3 +119,109 @@ def largest_step_pct(frequencies):
     if len(frequencies) < 2:
         raise ValueError("a step needs at least two bands")
     return float(np.max(np.abs(np.diff(frequencies)) / np.minimum(frequencies[:-1], frequencies[1:])) * 100)
+
+
+def smallest_step_pct(frequencies):
+    """Smallest step between adjacent bands, in percent of the slower one. A band slower
+    than the one below it gives a negative step."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(frequencies) < 2:
+        raise ValueError("a step needs at least two bands")
+    return float(np.min(np.diff(frequencies) / np.minimum(frequencies[:-1], frequencies[1:])) * 100)
+
+
+def edge_period(edges):
+    """Period of a run of edges by a least-squares line through edge time against index,
+    with its standard error. A line uses every edge, so it resolves the period far better
+    than the first and last edges alone."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 4:
+        raise ValueError(f"only {len(edges)} edges, too few for a period")
+    index = np.arange(len(edges)) - (len(edges) - 1) / 2
+    period = float(np.sum(index * (edges - edges.mean())) / np.sum(index ** 2))
+    residual = edges - edges.mean() - period * index
+    error = float(np.sqrt(np.sum(residual ** 2) / (len(edges) - 2) / np.sum(index ** 2)))
+    return period, error
+
+
+def mean_drift(errors, cycles=10):
+    """Mean of the last `cycles` errors less the mean of the `cycles` before them."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2 * cycles:
+        raise ValueError(f"only {len(errors)} errors, {2 * cycles} needed for a drift")
+    return float(np.mean(errors[-cycles:]) - np.mean(errors[-2 * cycles:-cycles]))
+
+
+def step_error_pct(model, transistor, cycles=20):
+    """Rms difference of two phase-error sequences over the rms of the transistor one,
+    both over their first `cycles` comparisons after the step."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if len(model) < cycles or len(transistor) < cycles:
+        raise ValueError(f"{len(model)} model and {len(transistor)} transistor errors, {cycles} needed")
+    model, transistor = model[:cycles], transistor[:cycles]
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise ValueError("an error sequence holds a value that is not finite")
+    scale = np.sqrt(np.mean(transistor ** 2))
+    if scale == 0:
+        raise ValueError("the transistor errors are all zero")
+    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / scale)
+
+
+def _expm(matrix):
+    # scaling and squaring of a Taylor series, ample for the few small states used here
+    norm = np.max(np.sum(np.abs(matrix), axis=1))
+    squarings = max(0, int(np.ceil(np.log2(max(norm, 1e-300)))) + 1)
+    scaled = matrix / 2 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for order in range(1, 20):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def linear_loop_errors(step, cycles, period, current, resistance, capacitance, gain, shunt, scale=1.0):
+    """Phase errors of a linear charge-pump loop at its reference edges after a phase step.
+
+    The pump drives `current` for as long as the error lasts at each reference edge into
+    `shunt` in parallel with `resistance` and `capacitance` in series, and the oscillator's
+    fractional frequency moves by `gain` per volt on the shunt node. `scale` multiplies the
+    loop gain. Errors are feedback minus reference times, so a late feedback is positive.
+    """
+    if min(period, current, resistance, capacitance, gain, shunt, scale) <= 0:
+        raise ValueError("every loop value must be positive")
+    system = np.array([
+        [-1 / (resistance * capacitance), 1 / (resistance * capacitance), 0.0],
+        [1 / (resistance * shunt), -1 / (resistance * shunt), 0.0],
+        [0.0, -gain * scale, 0.0],
+    ])
+
+    def advance(state, duration, drive):
+        augmented = np.zeros((4, 4))
+        augmented[:3, :3] = system
+        augmented[1, 3] = drive / shunt
+        return (_expm(augmented * duration) @ np.append(state, 1.0))[:3]
+
+    state = np.array([0.0, 0.0, float(step)])
+    errors = []
+    for _ in range(cycles):
+        error = state[2]
+        errors.append(error)
+        width = min(abs(error), period)
+        state = advance(state, width, current * np.sign(error))
+        state = advance(state, period - width, 0.0)
+    return np.array(errors)
+
+
+def within_envelope(errors, model, margin):
+    """True when every error is no larger than the model's envelope, the largest model
+    error from that cycle on, plus `margin`."""
+    errors = np.asarray(errors, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if len(errors) == 0 or len(errors) > len(model):
+        raise ValueError(f"{len(errors)} errors against {len(model)} model errors")
+    envelope = np.maximum.accumulate(np.abs(model[::-1]))[::-1][:len(errors)]
+    return bool(np.all(np.abs(errors) <= envelope + margin))

@@ -15,3 +15,8 @@ saw no such error, only the measurement did.
 The settling run uses the same 20 ps largest step as the transistor runs. The same deck
 then gives periods within 0.1 ps of 20 ns over the last 20 cycles, a locked loop, and
 8.5 ps of static phase error at tt. It costs about 7.5 minutes of CPU instead of 2.
+
+A later 2 us run at tt with a 100 ps step, which took its feedback edges from the
+integrator's phase node and so needed no interpolation of the edge, still wandered by up
+to 46 ps from the 20 ps run and ended 6.5 ps away from it. The coarse step disturbs the
+loop itself as well as the measurement, so the settling run keeps the 20 ps step.
