@@ -88,35 +88,76 @@ xbandn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xenablep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenablen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* floor current, three times ibias
-xibiasdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloor1 sum ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloor2 sum ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloor3 sum ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* floor current, about 7.5 times ibias, filtered and degenerated
+* a quarter of a floor unit: the gate voltage it adds over a unit gives the floor a part that
+* rises with temperature, which offsets the stacks' fall below
+xibiasdiode ibias ibias ibiassource vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 69 squares against the units' 77 sets the floor at 27 C
+xibiasres ibiassource vss vss sky130_fd_pr__res_high_po w=1 l=69
+* 2 Mohm and 20 pF, a 4 kHz pole, since the floor carries no tuning
+xfilterres1 ibias filter1 vss sky130_fd_pr__res_high_po w=0.35 l=270
+xfilterres2 filter1 filter2 vss sky130_fd_pr__res_high_po w=0.35 l=270
+xfilterres3 filter2 filter3 vss sky130_fd_pr__res_high_po w=0.35 l=270
+xfilterres4 filter3 filter4 vss sky130_fd_pr__res_high_po w=0.35 l=270
+xfilterres5 filter4 filter5 vss sky130_fd_pr__res_high_po w=0.35 l=270
+xfilterres6 filter5 filter6 vss sky130_fd_pr__res_high_po w=0.35 l=270
+xfilterres7 filter6 filter7 vss sky130_fd_pr__res_high_po w=0.35 l=270
+xfilterres8 filter7 floorgate vss sky130_fd_pr__res_high_po w=0.35 l=270
+xfiltercap1 floorgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xfiltercap2 floorgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xfiltercap3 floorgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xfiltercap4 floorgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* shorts the filter while en is low, so the floor settles within the sequencer's bias wait
+xfiltern ibias enb floorgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfilterp ibias en floorgate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* seven units of 25 kohm, 0.5 V each, so a unit's noise is close to 4kT/R
+* wide lvt in weak inversion keeps headroom below vbp and passes 0.87 to 0.9 of the folded
+* pfet current
+xfloor1 vbp floorgate floorsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfloor2 vbp floorgate floorsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfloor3 vbp floorgate floorsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfloor4 vbp floorgate floorsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfloor5 vbp floorgate floorsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfloor6 vbp floorgate floorsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfloor7 vbp floorgate floorsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfloorres1 floorsource vss vss sky130_fd_pr__res_high_po w=1 l=77
+xfloorres2 floorsource vss vss sky130_fd_pr__res_high_po w=1 l=77
+xfloorres3 floorsource vss vss sky130_fd_pr__res_high_po w=1 l=77
+xfloorres4 floorsource vss vss sky130_fd_pr__res_high_po w=1 l=77
+xfloorres5 floorsource vss vss sky130_fd_pr__res_high_po w=1 l=77
+xfloorres6 floorsource vss vss sky130_fd_pr__res_high_po w=1 l=77
+xfloorres7 floorsource vss vss sky130_fd_pr__res_high_po w=1 l=77
 
 * complementary V-to-I: the nfet adds (vtune - vgsn)/R and the pfet removes
 * (vdd - vtune - vgsp)/R, so the gate voltages' drift cancels to first order
-* lvt, so the nfet conducts from about 0.45 V
-xtunen sum vtune tunesource vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 80 squares, about 26 kohm, with the floor current gives about 0.5/V at mid
-xtuneresn tunesource vss vss sky130_fd_pr__res_high_po w=1 l=80
-xtuneresp vdd tunesourcep vss sky130_fd_pr__res_high_po w=1 l=80
+* both reach the vbp diode with no mirror between, so only the diode's own noise joins theirs
+* lvt, so the nfet conducts from about 0.45 V, and narrow enough to stay saturated below vbp at 1.3 V
+xtunen vbp vtune tunesource vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* 32 squares, 2.5 times the current of the first ring for 0.4 of its referred noise power
+xtuneresn tunesource vss vss sky130_fd_pr__res_high_po w=1 l=32
+xtuneresp vdd tunesourcep vss sky130_fd_pr__res_high_po w=1 l=32
+* drains into the floor's source, since vbp leaves the pfet no headroom at low vtune
 * body on source, since the source sits up to 1.1 V below vdd
-xtunep subtract vtune tunesourcep tunesourcep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsubtractdiode subtract subtract vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsubtractmirror vbn subtract vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtunep floorsource vtune tunesourcep tunesourcep sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* reference mirrors to the starving gates
-xsumdiode1 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsumdiode2 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsumdiode3 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsummirror1 vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsummirror2 vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsummirror3 vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* about 1:24 to the starving nfet
-xvbndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=0.3 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
-xvbnmirror vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=0.3 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
-xvbpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.98 l=0.35 ad=0.5742 as=0.5742 pd=4.54 ps=4.54
+* starving gates, 2.5 times the diode current of the first ring
+* each stack acts as one device at the starving density with the starving length's threshold,
+* and its area sets the flicker that all eight stages share
+xvbpdiode1 vbpstack1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=0.35 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xvbpdiode2 vbpstack2 vbp vbpstack1 vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=0.35 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xvbpdiode3 vbpstack3 vbp vbpstack2 vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=0.35 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xvbpdiode4 vbp vbp vbpstack3 vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=0.35 ad=6.525 as=6.525 pd=45.58 ps=45.58
+* 0.93 of the vbp current, to keep the ring's power within 4 mW
+xvbnfeed1 feedstack1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xvbnfeed2 feedstack2 vbp feedstack1 vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xvbnfeed3 feedstack3 vbp feedstack2 vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xvbnfeed4 vbn vbp feedstack3 vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xvbndiode1 vbn vbn vbnstack1 vss sky130_fd_pr__nfet_01v8 w=11.9 l=0.3 ad=3.451 as=3.451 pd=24.38 ps=24.38
+xvbndiode2 vbnstack1 vbn vbnstack2 vss sky130_fd_pr__nfet_01v8 w=11.9 l=0.3 ad=3.451 as=3.451 pd=24.38 ps=24.38
+xvbndiode3 vbnstack2 vbn vbnstack3 vss sky130_fd_pr__nfet_01v8 w=11.9 l=0.3 ad=3.451 as=3.451 pd=24.38 ps=24.38
+xvbndiode4 vbnstack3 vbn vbnstack4 vss sky130_fd_pr__nfet_01v8 w=11.9 l=0.3 ad=3.451 as=3.451 pd=24.38 ps=24.38
+xvbndiode5 vbnstack4 vbn vbnstack5 vss sky130_fd_pr__nfet_01v8 w=11.9 l=0.3 ad=3.451 as=3.451 pd=24.38 ps=24.38
+xvbndiode6 vbnstack5 vbn vss vss sky130_fd_pr__nfet_01v8 w=11.9 l=0.3 ad=3.451 as=3.451 pd=24.38 ps=24.38
 
 * stage 0 bias, cut while en is low so the force devices can hold it
 xgaten vbn0 en vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -152,8 +193,12 @@ cwire_r4 r4 vss 5f
 cwire_r5 r5 vss 5f
 cwire_r6 r6 vss 5f
 cwire_r7 r7 vss 5f
-cwire_vbn vbn vss 15f
-cwire_vbp vbp vss 15f
+cwire_vbn vbn vss 20f
+cwire_vbp vbp vss 20f
+cwire_floorsource floorsource vss 10f
+cwire_floorgate floorgate vss 10f
+cwire_tunesource tunesource vss 5f
+cwire_tunesourcep tunesourcep vss 5f
 cwire_vbn0 vbn0 vss 5f
 cwire_vbp0 vbp0 vss 5f
 cwire_bandb0 bandb0 vss 10f

@@ -346,9 +346,53 @@ def test_gate_shares_weight_each_device():
     assert noise.gate_referred({"vbn_leg": 1e-12}, {}, (0.3, 0.7)) == pytest.approx(0.09e-12)
 
 
+def ring(gain_n, gain_p, vbn, vbp):
+    return (800e6 + gain_n * (vbn - 1.0) + gain_p * (vbp - 0.9), vbn, vbp)
+
+
+@pytest.mark.parametrize("upstream", ["vbn", "vbp"])
+def test_gate_shares_from_two_pulls(upstream):
+    # the ring gains 200 MHz/V from vbn and -1.4 GHz/V from vbp, and a vtune step moves
+    # vbn up 5 mV and vbp down 10 mV, so vbp carries 14/15 of it
+    gain_n, gain_p = 200e6, -1.4e9
+    base = ring(gain_n, gain_p, 1.0, 0.9)
+    tuned = ring(gain_n, gain_p, 1.005, 0.89)
+    # a pull on the upstream gate drags the other one along at 0.8 of its move
+    if upstream == "vbn":
+        pulls = [ring(gain_n, gain_p, 0.996, 0.9032), ring(gain_n, gain_p, 1.0, 0.906)]
+    else:
+        pulls = [ring(gain_n, gain_p, 0.996, 0.9), ring(gain_n, gain_p, 0.9952, 0.906)]
+    share_n, share_p = noise.gate_shares(base, tuned, pulls)
+    assert share_n == pytest.approx(1 / 15, rel=1e-6)
+    assert share_p == pytest.approx(14 / 15, rel=1e-6)
+
+
+def test_gate_shares_fail_on_pulls_that_cannot_be_told_apart():
+    base = ring(200e6, -1.4e9, 1.0, 0.9)
+    tuned = ring(200e6, -1.4e9, 1.005, 0.89)
+    alike = [ring(200e6, -1.4e9, 0.996, 0.904), ring(200e6, -1.4e9, 0.992, 0.908)]
+    with pytest.raises(noise.NoiseError):
+        noise.gate_shares(base, tuned, alike)
+    # a vtune step that moves the ring the wrong way gives no shares
+    backwards = ring(200e6, -1.4e9, 0.995, 0.91)
+    pulls = [ring(200e6, -1.4e9, 0.996, 0.9), ring(200e6, -1.4e9, 1.0, 0.906)]
+    with pytest.raises(noise.NoiseError):
+        noise.gate_shares(base, backwards, pulls)
+
+
+def test_resistor_noise_is_summed_with_the_transistors():
+    totals = noise.parse_totals((CASES / "noise_summary_resistor.txt").read_text())
+    white, flicker = noise.densities(totals, 100.0, "inoise")
+    assert set(white) == {"m.xn.msky130_fd_pr__nfet_01v8", "r.xr1.rbody"}
+    assert white["r.xr1.rbody"] == pytest.approx(1.5e-6 ** 2 / 100)
+    assert flicker["r.xr1.rbody"] == 0.0
+    assert flicker["m.xn.msky130_fd_pr__nfet_01v8"] == pytest.approx(1.6e-6 ** 2 / 100)
+
+
 def test_stage_follows_the_cell_ports():
     line = noise.stage_instance(CASES / "ring_stage_ports.spice")
-    assert line == "xstage inp inn outp outn vbp vbn vdd 0 extra_bothlow extra_bothhighb vdd 0 ring_stage"
+    # the breaker's arm goes high as on stage 1, and a port the deck does not know floats alone
+    assert line == "xstage inp inn outp outn vbp vbn vdd 0 vdd extra_probe vdd 0 ring_stage"
     with pytest.raises(noise.NoiseError):
         noise.stage_instance(CASES / "ring_stage_no_outn.spice")
     with pytest.raises(noise.NoiseError):

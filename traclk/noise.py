@@ -56,7 +56,7 @@ SEARCH_STEP = 20e-12
 SEARCH_TIME = 15e-9
 SETTLED = 3e-9
 GATE_STEP = 0.02
-GATE_CURRENT = 1e-6
+GATE_CURRENT = 4e-6
 SEARCH_TOLERANCE = 1e-3
 
 FLICKER_HZ = (1e4, 1e6)
@@ -431,15 +431,33 @@ def ring_frequency(runner, band, vtune, tag):
 
 def gate_weights(runner, band, vtune):
     """Shares of the two starving gates, vbn and vbp, in the ring's response to vtune. A
-    step of vtune moves both, and a current drawn from vbp moves that gate alone."""
+    step of vtune moves both, and a current drawn from each gate in turn gives the ring's
+    gain from each, whichever gate the bias derives from the other."""
     base = runner.frequencies.get((band, round(vtune, 6))) or ring_run(runner, band, vtune, "gates")
     tuned = ring_run(runner, band, vtune + GATE_STEP, "gates_vtune")
-    pulled = ring_run(runner, band, vtune, "gates_vbp", [f"igates xring.vbp 0 dc {GATE_CURRENT}"])
-    vbp_alone = (pulled[0] - base[0]) / (pulled[2] - base[2])
-    share = vbp_alone * (tuned[2] - base[2]) / (tuned[0] - base[0])
-    if not 0 < share < 1:
-        raise NoiseError(f"the vbp gate carries {share:.2f} of the ring's response to vtune, not a share")
-    return 1 - share, share
+    pulls = [ring_run(runner, band, vtune, f"gates_{gate}", [f"igates xring.{gate} 0 dc {GATE_CURRENT}"])
+             for gate in ("vbn", "vbp")]
+    return gate_shares(base, tuned, pulls)
+
+
+def gate_shares(base, tuned, pulls):
+    """vbn and vbp shares of a vtune step from runs of (Hz, vbn, vbp): the unperturbed
+    ring, the vtune step, and one pull on each gate. The two pulls give the ring's gain
+    from each gate by a 2 x 2 solve."""
+    moves = np.array([[pull[1] - base[1], pull[2] - base[2]] for pull in pulls])
+    shifts = np.array([pull[0] - base[0] for pull in pulls])
+    if abs(np.linalg.det(moves)) < 1e-6 * np.max(np.abs(moves)) ** 2:
+        raise NoiseError("the two gate pulls move vbn and vbp alike, so their gains cannot be told apart")
+    gain_n, gain_p = np.linalg.solve(moves, shifts)
+    step = tuned[0] - base[0]
+    if step <= 0:
+        raise NoiseError(f"a vtune step up moves the ring by {step / 1e6:.3f} MHz")
+    shares = (gain_n * (tuned[1] - base[1]) / step, gain_p * (tuned[2] - base[2]) / step)
+    if not all(0 < share < 1 for share in shares) or abs(sum(shares) - 1) > 0.1:
+        raise NoiseError(f"vbn and vbp carry {shares[0]:.2f} and {shares[1]:.2f} of the ring's response to vtune, "
+                         "not two shares of it")
+    total = sum(shares)
+    return shares[0] / total, shares[1] / total
 
 
 def operating_point(runner, band=None, vtune=None):
@@ -564,7 +582,9 @@ def ring_sensitivity(runner, band, vtune, hz):
 
 # .noise decks
 
-GENERATOR = re.compile(r"^([io])noise_total(?:\.(\S+))?\s*=\s*(\S+)$")
+# a resistor's entries join with '_' (onoise_total_r.xr1.rbody_thermal), a transistor's with '.'
+GENERATOR = re.compile(r"^([io])noise_total(?:([._])(\S+))?\s*=\s*(\S+)$")
+RESISTOR_PART = re.compile(r"^(.+)_(thermal|1overf)$")
 
 
 def parse_totals(text):
@@ -575,7 +595,10 @@ def parse_totals(text):
         match = GENERATOR.match(line.strip())
         if not match:
             continue
-        kind, name, value = match.groups()
+        kind, joint, name, value = match.groups()
+        part = RESISTOR_PART.match(name) if joint == "_" else None
+        if part:
+            name = f"{part.group(1)}.{part.group(2)}"
         try:
             number = float(value)
         except ValueError:
@@ -657,15 +680,14 @@ def flicker_exponent(low, high):
 
 
 def stage_instance(netlist):
-    """One ring_stage as stages 1 to 3 are wired, its ports read from the netlist. A port
-    the deck does not know gets a node of its own, which suits an output such as a
-    detector's."""
+    """One ring_stage as stage 1 is wired, its ports read from the netlist. A port the deck
+    does not know gets a node of its own, which suits an output such as a detector's."""
     text = Path(netlist).read_text().replace("\n+", " ")
     match = re.search(r"^\.subckt\s+ring_stage\s+(.*)$", text, re.M | re.I)
     if not match:
         raise NoiseError(f"{netlist} has no ring_stage")
     known = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", "vbp": "vbp", "vbn": "vbn",
-             "force": "vdd", "forceb": "0", "vdd": "vdd", "vss": "0"}
+             "force": "vdd", "forceb": "0", "arm": "vdd", "vdd": "vdd", "vss": "0"}
     ports = [port for port in match.group(1).split() if "=" not in port]
     missing = sorted(set(known) - set(ports))
     if missing:

@@ -1,2 +1,2 @@
-.subckt ring_stage inp inn outp vbp vbn force forceb vdd vss
+.subckt ring_stage inp inn outp vbp vbn force forceb arm vdd vss
 .ends ring_stage
