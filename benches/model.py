@@ -8,6 +8,7 @@ import math
 import os
 import shlex
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,7 @@ from traclk.block_fit import TEMPERATURES, BlockFitError, block_fit  # noqa: E40
 FIXED_BAND = 8
 STEP_RATIO = 16
 STEP_CYCLES = 20
+RAMP_WORKERS = 2
 
 
 class BenchError(RuntimeError):
@@ -128,25 +130,37 @@ def main():
     print(f"step_error_10_ps = {errors[10] * 1e12:.1f}")
     print(f"step_last_error_ps = {errors[-1] * 1e12:.1f}")
 
-    # temperature ramp, both ways at N = 12 and 16
+    # temperature ramp with the logic in the loop, both ways at N = 12 and 16, two runs at a time
+    runs = [(ratio, cold_to_hot) for ratio in (12, 16) for cold_to_hot in (True, False)]
+    try:
+        model_loop.compile_models(folder)
+        model_loop.compile_logic(folder)
+        with ThreadPoolExecutor(RAMP_WORKERS) as pool:
+            ramps = list(pool.map(lambda run: model_loop.ramp(fit, folder, *run), runs))
+    except model_loop.ModelError as error:
+        raise BenchError(str(error)) from None
     held, margin, records = True, math.inf, []
-    for ratio in (12, 16):
-        for cold_to_hot in (True, False):
-            try:
-                record = model_loop.ramp(fit, folder, ratio, cold_to_hot)
-            except model_loop.ModelError as error:
-                raise BenchError(str(error)) from None
-            tag = f"ramp_n{ratio}_{'up' if cold_to_hot else 'down'}"
-            records.append({"name": tag, **record})
-            print(f"{tag}_band = {record['band']}")
-            print(f"{tag}_vctrl_min_v = {record['vctrl_min']:.4f}")
-            print(f"{tag}_vctrl_max_v = {record['vctrl_max']:.4f}")
-            print(f"{tag}_worst_error_ps = {record['worst_error_ps']:.1f}")
-            print(f"{tag}_held = {int(record['held'])}")
-            if not record["settled"]:
-                print(f"{tag}: the loop was not locked when the ramp began", file=sys.stderr)
-            held &= record["held"]
-            margin = min(margin, record["margin_v"])
+    for (ratio, cold_to_hot), record in zip(runs, ramps):
+        tag = f"ramp_n{ratio}_{'up' if cold_to_hot else 'down'}"
+        records.append({"name": tag, **record})
+        print(f"{tag}_band = {record['band']}")
+        if record["lock_us"] is not None:
+            print(f"{tag}_lock_us = {record['lock_us']:.2f}")
+        print(f"{tag}_vctrl_min_v = {record['vctrl_min']:.4f}")
+        print(f"{tag}_vctrl_max_v = {record['vctrl_max']:.4f}")
+        print(f"{tag}_drift_lo = {int(record['drift_lo'])}")
+        print(f"{tag}_drift_hi = {int(record['drift_hi'])}")
+        print(f"{tag}_drift_fit_pct = {record['drift_fit_pct']:.2f}")
+        print(f"{tag}_worst_error_ps = {record['worst_error_ps']:.1f}")
+        print(f"{tag}_held = {int(record['held'])}")
+        if not record["settled"]:
+            print(f"{tag}: the logic had not locked when the ramp began", file=sys.stderr)
+        elif not record["lock_held"]:
+            print(f"{tag}: locked cleared during the ramp", file=sys.stderr)
+        if record["band_changed"]:
+            print(f"{tag}: the band changed after lock", file=sys.stderr)
+        held &= record["held"]
+        margin = min(margin, record["margin_v"])
     (folder / "ramp.json").write_text(json.dumps(records, indent=2) + "\n")
     print(f"ramp_margin_v = {margin:.4f}")
     print(f"ramp_drift_pct = {fitting.drift_pct(ring, FIXED_BAND, ring['vcenter']):.2f}")

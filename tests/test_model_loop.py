@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -139,8 +141,137 @@ def test_step_response_does_not_follow_the_time_step(tmp_path, monkeypatch):
 
 
 def test_ramp_holds_a_small_drift_and_fails_a_large_one(tmp_path):
-    small = model_loop.ramp(synthetic_fit(t1=-1e-4), tmp_path, 16, True, settle=3e-6, duration=6e-6)
-    assert small["held"] and small["settled"] and small["margin_v"] > 0.1
-    # 36 % drift needs about 0.7 V of vctrl, so the loop leaves the control range
-    large = model_loop.ramp(synthetic_fit(t1=-2.5e-3), tmp_path, 16, True, settle=3e-6, duration=6e-6)
+    # the band is set by hand to the search's choice at -40 C, so lock comes at about 19 us and a short ramp follows
+    gentle = synthetic_fit(t1=-1e-4)
+    band = fit.search_band(gentle["ring"], 16, -40.0, 1.8)
+    small = model_loop.ramp(gentle, tmp_path, 16, True, start=22e-6, duration=6e-6, band=band, name="small")
+    assert small["settled"] and small["lock_held"] and small["held"]
+    assert small["band"] == band and not small["band_changed"] and small["margin_v"] > 0.1
+    # 36 % drift needs about 0.7 V of vctrl, so the loop leaves the control range and loses lock
+    steep = synthetic_fit(t1=-2.5e-3)
+    band = fit.search_band(steep["ring"], 16, -40.0, 1.8)
+    large = model_loop.ramp(steep, tmp_path, 16, True, start=22e-6, duration=6e-6, band=band, name="large")
     assert large["settled"] and not large["held"] and large["margin_v"] < 0
+
+
+def test_logic_gives_up_on_a_dead_ring(tmp_path):
+    view, _ = model_loop.logic_transient(synthetic_fit(), tmp_path, "dead", 8e-6, temperature=27.0,
+                                         writes=model_loop.startup_writes(16), ring="dead")
+    time = view["time"]
+    failed = model_loop.first_high(time, view["cal_fail"])
+    assert failed is not None and not view["locked"].any()
+    assert model_loop.falls_between(time, view["ring_en"], 0, failed) == 3
+    # STATE: fail (6), stall cause (2), three restarts
+    assert view["reg_read_data"][-1] == 6 | 2 << 3 | 3 << 5
+    assert model_loop.codes_between(time, view["ratio"], 1e-6, time[-1]) == [16]
+
+
+def pwl_value(source, when):
+    numbers = [float(value) for value in re.search(r"pwl\((.*)\)", source).group(1).split()]
+    times, values = numbers[0::2], numbers[1::2]
+    return float(np.interp(when, times, values))
+
+
+def test_register_bus_holds_each_write():
+    writes = [(1e-6, model_loop.NDIV, 12), (1.24e-6, model_loop.CTRL, 5)]
+    lines = {line.split()[0]: line for line in model_loop.register_bus(writes, [(2e-6, model_loop.STATUS)], 1.8)}
+
+    def bus(name, width, when):
+        return sum(int(pwl_value(lines[f"v{name}{bit}"], when) > 0.9) << bit for bit in range(width))
+
+    # address and data from the write until well after the strobe falls, then the watched register
+    for start, address, data in writes:
+        for when in (start + 1e-9, start + 60e-9, start + 120e-9):
+            assert bus("reg_address", 3, when) == address
+            assert bus("reg_write_data", 8, when) == data
+        assert pwl_value(lines["vreg_write"], start + 50e-9) == pytest.approx(1.8)
+        assert pwl_value(lines["vreg_write"], start + 150e-9) == pytest.approx(0)
+    assert bus("reg_address", 3, 0.5e-6) == model_loop.STATE
+    assert bus("reg_address", 3, 1.6e-6) == model_loop.STATE
+    assert bus("reg_address", 3, 2.5e-6) == model_loop.STATUS
+    with pytest.raises(model_loop.ModelError):
+        model_loop.register_bus([(1e-6, 1, 12), (1.1e-6, 0, 1)], [], 1.8)
+    with pytest.raises(model_loop.ModelError):
+        model_loop.register_bus(writes, [(1.1e-6, model_loop.STATUS)], 1.8)
+
+
+def test_high_intervals_and_the_longest_in_both_orders():
+    time = np.arange(10.0)
+    level = np.array([0, 1, 1, 0, 0, 1, 1, 1, 1, 0], dtype=bool)
+    assert model_loop.high_intervals(time, level) == [(1.0, 3.0), (5.0, 9.0)]
+    assert model_loop.longest_high(time, level) == 4.0
+    assert model_loop.longest_high(time, level[::-1]) == 4.0
+    assert model_loop.longest_high(time, level, start=6.0) == 3.0
+    assert model_loop.longest_high(time, level, end=2.0) == 1.0
+    assert model_loop.high_intervals(time, np.arange(10) >= 7) == [(7.0, 9.0)]
+    assert model_loop.longest_high(time, np.zeros(10, dtype=bool)) == 0.0
+
+
+def test_reading_levels_and_codes():
+    time = np.arange(10.0)
+    level = np.array([0, 1, 1, 0, 0, 1, 1, 1, 1, 0], dtype=bool)
+    assert model_loop.first_high(time, level) == 1.0
+    assert model_loop.first_high(time, level, after=3.0) == 5.0
+    assert model_loop.first_high(time, level, after=9.5) is None
+    assert model_loop.held(time, level, 5.0, 8.0)
+    assert not model_loop.held(time, level, 2.0, 6.0)
+    assert model_loop.falls_between(time, level, 0.0, 9.0) == 2
+    assert model_loop.falls_between(time, level, 3.5, 9.0) == 1
+    code = np.array([8, 8, 12, 12, 14, 15, 15, 15, 15, 15])
+    assert model_loop.codes_between(time, code, 0.0, 9.0) == [8, 12, 14, 15]
+    assert model_loop.codes_between(time, code, 5.0, 9.0) == [15]
+    assert model_loop.value_at(time, code, 3.5) == 12
+    with pytest.raises(model_loop.ModelError):
+        model_loop.held(time, level, 5.0, 12.0)
+    with pytest.raises(model_loop.ModelError):
+        model_loop.value_at(time, code, 10.5)
+
+
+@pytest.mark.parametrize("time, level", [
+    ([0.0, 1.0, 1.0, 2.0], [0, 1, 1, 0]),
+    ([0.0, 1.0, 2.0], [0, 1]),
+    ([0.0], [1]),
+    ([0.0, float("nan"), 2.0], [0, 1, 0]),
+])
+def test_garbled_waves_fail(time, level):
+    with pytest.raises(model_loop.ModelError):
+        model_loop.high_intervals(time, level)
+
+
+def test_falling_to():
+    x = np.linspace(0.0, 1.0, 11)
+    assert model_loop.falling_to(x, 1 - x, 0.25) == pytest.approx(0.75)
+    assert model_loop.falling_to(x, 4 * (1 - x) ** 2, 0.25) == pytest.approx(0.5)
+    with pytest.raises(model_loop.ModelError):
+        model_loop.falling_to(x, np.ones(11), 0.25)
+    with pytest.raises(model_loop.ModelError):
+        model_loop.falling_to(x[::-1], 1 - x, 0.25)
+    with pytest.raises(model_loop.ModelError):
+        model_loop.falling_to(x, x - 1, 0.25)
+    with pytest.raises(model_loop.ModelError):
+        model_loop.falling_to(x, (1 - x)[:-1], 0.25)
+
+
+def digital_wave(locked):
+    time = np.arange(0.0, 20e-9, 0.5e-9)
+    wave = {"time": time}
+    for name in ("ref", "fb", *model_loop.LOGIC_OUTPUTS, *(f"band{bit}" for bit in range(4)),
+                 *(f"ratio{bit}" for bit in range(5)), *(f"reg_read_data{bit}" for bit in range(8))):
+        wave[f"v({name})"] = np.zeros(len(time))
+    wave["v(band3)"] = np.full(len(time), 1.8)
+    wave["v(locked)"] = locked(time)
+    return wave
+
+
+def test_digital_view_reads_levels_and_refuses_an_unknown():
+    view = model_loop.digital_view(digital_wave(lambda time: np.where(time >= 10e-9, 1.8, 0.0)), 1.8)
+    assert view["band"][0] == 8 and view["ratio"][0] == 0
+    assert model_loop.first_high(view["time"], view["locked"]) == pytest.approx(10e-9)
+    # one point in the middle is an edge, six in a row are an unknown level
+    model_loop.digital_view(digital_wave(lambda time: np.where(np.isclose(time, 10e-9, rtol=0, atol=1e-13), 0.9, 0.0)), 1.8)
+    with pytest.raises(model_loop.ModelError):
+        model_loop.digital_view(digital_wave(lambda time: np.where((time > 5e-9) & (time < 9e-9), 0.9, 0.0)), 1.8)
+    wave = digital_wave(lambda time: 0 * time)
+    del wave["v(band3)"]
+    with pytest.raises(model_loop.ModelError):
+        model_loop.digital_view(wave, 1.8)

@@ -1,23 +1,30 @@
-"""Runs of the loop model: the linearised .ac deck, the phase-step response and the temperature ramp."""
+"""Runs of the loop model: the linearised .ac deck, the phase-step response, the loop under the control
+logic by d_cosim, and the temperature ramp with the logic in the loop."""
 
+import os
 import re
-import resource
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
 
 from traclk import fit as fitting
 from traclk import measure
-from traclk.waveform import read_wrdata
+from traclk.waveform import WaveformError, read_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model/ring_divider.va", ROOT / "model/reference_clock.va")
 SUBCIRCUITS = ROOT / "model/loop_model.spice"
+LOGIC = ROOT / "model/control_logic.spice"
+RTL = ROOT / "rtl"
+COSIM_TOP = "traclk_logic_cosim"
+COSIM_IMAGE = "control_logic.vvp"
 PERIOD = 1 / fitting.REFERENCE_HZ
 REFERENCE_START = 5e-9
 RATIOS = range(12, 17)
-SETTLE = 6e-6
+RAMP_START = 44e-6
+WINDOW_TIME = 128 * PERIOD
 RAMP = 100e-6
 HOLD = 4e-6
 
@@ -46,21 +53,28 @@ def compile_models(folder):
 
 def run(deck, timeout=1800):
     """Runs ngspice on a deck and returns its output and the CPU seconds it took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{deck.name}: ngspice ran past {timeout} s") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(output)
+    log = deck.with_suffix(".log")
+
+    # the child is reaped by wait4, so its own CPU time is read even while other runs go on in parallel
+    with log.open("w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    if process.returncode < 0:
+        raise ModelError(f"{deck.name}: ngspice ran past {timeout} s or was stopped ({process.returncode})")
     fatal = [line for line in output.splitlines()
              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if result.returncode != 0 or fatal:
-        raise ModelError(f"{deck.name}: ngspice failed ({result.returncode}): {' | '.join(fatal[:3])}; "
-                         f"see {deck.with_suffix('.log')}")
-    return output, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if process.returncode != 0 or fatal:
+        raise ModelError(f"{deck.name}: ngspice failed ({process.returncode}): {' | '.join(fatal[:3])}; "
+                         f"see {log}")
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def model_card(fit, phase0=0.0):
@@ -191,52 +205,46 @@ def step_response(fit, folder, band, ratio=16, vctrl=None, zero=None, vtune=None
     return np.array(errors)
 
 
-def ramp(fit, folder, ratio, cold_to_hot, band=None, cold=-40.0, hot=105.0, settle=SETTLE, duration=RAMP):
-    """Calibrates at one temperature end, locks for `settle`, and ramps to the other over `duration`.
-
-    The band is the one the logic's search would choose at the start temperature. Returns
-    the band, the vctrl extremes and margin to the control range over the ramp, and whether
-    the loop held lock with no band change."""
+def ramp(fit, folder, ratio, cold_to_hot, cold=-40.0, hot=105.0, start=RAMP_START, duration=RAMP, band=None,
+         name=None):
+    """The logic calibrates the loop at one temperature end and locks, and the temperature
+    then ramps to the other over `duration` from `start`. A band given is set by hand, which
+    skips the search. Returns what the logic and the loop did from lock to the end, and
+    whether the lock was held with no band change and vctrl inside the control range."""
     fitting.check_fit(fit)
     vdd = fit["vdd"]
     scale = fitting.scale(vdd)
-    start, end = (cold, hot) if cold_to_hot else (hot, cold)
-    if band is None:
-        band = fitting.search_band(fit["ring"], ratio, start, vdd)
-    vmid = fitting.VCENTER * scale
-    lines = loop_lines(fit, band, ratio, ratio, vmid, vmid, vmid, start)
-    ramp_start = settle
-    ramp_end = settle + duration
+    begin, end = (cold, hot) if cold_to_hot else (hot, cold)
+    ramp_end = start + duration
     stop = ramp_end + HOLD
-    lines = [line if not line.startswith("vtemp ") else
-             f"vtemp temp 0 pwl(0 {start} {ramp_start} {start} {ramp_end} {end} {stop} {end})" for line in lines]
-    phase0 = first_phase(fit, band, ratio, vmid, start, REFERENCE_START + PERIOD / 4)
-    name = f"ramp_n{ratio}_{'up' if cold_to_hot else 'down'}"
-    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(band3)", "v(band2)", "v(band1)", "v(band0)"]
-    wave, cpu = transient(fit, folder, name, lines, phase0, stop, vectors)
-    (Path(folder) / f"{name}.txt").unlink()
+    name = name or f"ramp_n{ratio}_{'up' if cold_to_hot else 'down'}"
+    writes = startup_writes(ratio, ENABLE if band is None else ENABLE | MANUAL, band)
+    view, cpu = logic_transient(fit, folder, name, stop, writes=writes,
+                                temperature=[(0, begin), (start, begin), (ramp_end, end), (stop, end)])
 
-    reference, feedback = edge_errors(wave, vdd)
-    before = reference[reference < ramp_start]
-    settled = measure.is_locked(before, feedback[feedback < ramp_start + PERIOD / 2], PERIOD)
-    during = reference[(reference >= ramp_start) & (reference < stop - PERIOD)]
-    slipped = False
-    worst_error = 0.0
-    for edge in during:
-        nearest = np.min(np.abs(feedback - edge))
-        worst_error = max(worst_error, nearest)
-        slipped |= nearest > PERIOD / 4
-    window = wave["time"] >= ramp_start
-    vctrl = wave["v(vctrl)"][window]
+    time = view["time"]
+    lock = first_high(time, view["locked"])
+    settled = lock is not None and lock < start and bool(value_at(time, view["locked"], start))
+    kept = held(time, view["locked"], start, stop) if settled else False
+    since = lock if settled else start
+    bands = codes_between(time, view["band"], since, stop)
+    during = time >= start
+    vctrl = view["vctrl"][during]
     low, high = fitting.VLOW * scale, fitting.VHIGH * scale
     margin = min(high - vctrl.max(), vctrl.min() - low)
-    bands = np.column_stack([wave[f"v(band{bit})"][window] > vdd / 2 for bit in (3, 2, 1, 0)])
-    band_changed = bool(np.any(bands != bands[0]))
+    reference = measure.crossings(time, view["ref"], vdd / 2)
+    feedback = measure.crossings(time, view["fb"], vdd / 2)
+    reference = reference[(reference >= start) & (reference < stop - PERIOD)]
+    worst = max((np.min(np.abs(feedback - edge)) for edge in reference), default=np.inf)
+    at_lock = float(np.mean(view["vtune"][(time >= start - WINDOW_TIME) & (time < start)]))
     return {
-        "band": band, "start": start, "end": end, "settled": bool(settled), "slipped": bool(slipped),
-        "worst_error_ps": worst_error * 1e12, "vctrl_min": float(vctrl.min()), "vctrl_max": float(vctrl.max()),
-        "margin_v": float(margin), "band_changed": band_changed, "cpu_s": cpu,
-        "held": bool(settled and not slipped and margin > 0 and not band_changed),
+        "band": bands[0], "start": begin, "end": end, "lock_us": None if lock is None else (lock - writes[-1][0]) * 1e6,
+        "settled": bool(settled), "lock_held": bool(kept), "band_changed": len(bands) > 1,
+        "vctrl_min": float(vctrl.min()), "vctrl_max": float(vctrl.max()), "margin_v": float(margin),
+        "vtune_lock": at_lock, "drift_lo": bool(view["drift_lo"][during].any()),
+        "drift_hi": bool(view["drift_hi"][during].any()), "worst_error_ps": float(worst * 1e12), "cpu_s": cpu,
+        "drift_fit_pct": fitting.drift_pct(fit["ring"], bands[0], at_lock),
+        "held": bool(settled and kept and len(bands) == 1 and margin > 0),
     }
 
 
@@ -325,3 +333,329 @@ def ac_figures(fit, folder, ratios=RATIOS):
         results[ratio] = {**values[ratio], "ugf_hz": found[f"ugf{ratio}"], "pm_deg": 180 + np.degrees(phase),
                           "bw_hz": found[f"bw{ratio}"]}
     return results
+
+
+# the control logic in the loop
+
+CTRL, NDIV, ICP, BAND, SETTLE_REGISTER, STATUS, STATE = range(7)
+ENABLE, MANUAL, RELOCK = 1, 4, 8
+TRACK_STATE, FAIL_STATE = 4, 6
+CAUSE_DRIFT, CAUSE_STALL = 1, 2
+RESET_RELEASE = 100e-9
+FIRST_WRITE = 0.2e-6
+WRITE_SPACING = 12 * PERIOD
+WRITE_HIGH = 5 * PERIOD
+WRITE_HOLD = 7 * PERIOD
+EDGE = 100e-12
+LOGIC_OUTPUTS = ("bias_en", "ring_en", "preset", "mode", "locked", "cal_fail", "ref_lost", "drift_lo", "drift_hi")
+
+
+def compile_logic(folder):
+    """The RTL's simulation image for d_cosim, built in the run folder that ngspice runs in."""
+    folder = Path(folder)
+    sources = sorted(str(path) for path in RTL.glob("*.sv"))
+    if not sources:
+        raise ModelError(f"no SystemVerilog in {RTL}")
+    command = ["iverilog", "-g2012", "-s", COSIM_TOP, "-o", COSIM_IMAGE, *sources]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ModelError(f"iverilog could not run: {error}") from None
+    (folder / "cosim_build.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / COSIM_IMAGE).is_file():
+        raise ModelError(f"iverilog failed on the RTL: {(result.stdout + result.stderr).strip()[-400:]}")
+    return folder / COSIM_IMAGE
+
+
+def startup_writes(ratio, control=ENABLE, band=None, code=None, at=FIRST_WRITE):
+    """Register writes that set NDIV, ICP (N unless given) and, for a manual band, BAND, then CTRL."""
+    writes = [(NDIV, ratio), (ICP, ratio if code is None else code)]
+    if band is not None:
+        writes.append((BAND, band))
+    writes.append((CTRL, control))
+    return [(at + index * WRITE_SPACING, address, data) for index, (address, data) in enumerate(writes)]
+
+
+def pwl(points):
+    """A pwl source from (time, value) steps, each taking EDGE from the previous value."""
+    text = []
+    value = points[0][1]
+    text.append(f"0 {value:.6g}")
+    for time, level in points[1:]:
+        if level == value:
+            continue
+        text.append(f"{time:.10g} {value:.6g} {time + EDGE:.10g} {level:.6g}")
+        value = level
+    return f"pwl({' '.join(text)})"
+
+
+def register_bus(writes, watches, vdd):
+    """Sources for reg_write, reg_address and reg_write_data. Between writes the address is the
+    watched one, STATE until the first watch, so reg_read_data shows that register."""
+    events = sorted([(time, address, data, True) for time, address, data in writes]
+                    + [(time, address, 0, False) for time, address in watches])
+    writes = sorted(writes)
+    for (first, *_), (second, *_) in zip(writes, writes[1:]):
+        if second - first < WRITE_SPACING - 1e-12:
+            raise ModelError(f"writes at {first * 1e6:.3f} and {second * 1e6:.3f} us are too close")
+    for watch, _ in watches:
+        if any(start <= watch <= start + WRITE_HOLD for start, *_ in writes):
+            raise ModelError(f"the watch at {watch * 1e6:.3f} us falls inside a write")
+    watched = STATE
+    address_steps, data_steps, write_steps = [(0.0, STATE)], [(0.0, 0)], [(0.0, 0)]
+    for time, address, data, write in events:
+        if write:
+            address_steps += [(time, address), (time + WRITE_HOLD, watched)]
+            data_steps += [(time, data), (time + WRITE_HOLD, 0)]
+            write_steps += [(time + EDGE * 20, 1), (time + EDGE * 20 + WRITE_HIGH, 0)]
+        else:
+            watched = address
+            address_steps.append((time, address))
+    address_steps.sort(key=lambda step: step[0])
+    data_steps.sort(key=lambda step: step[0])
+    lines = [f"vreg_write reg_write 0 {pwl([(time, vdd * level) for time, level in write_steps])}"]
+    for name, width, steps in (("reg_address", 3, address_steps), ("reg_write_data", 8, data_steps)):
+        for bit in reversed(range(width)):
+            bit_steps = [(time, vdd * (value >> bit & 1)) for time, value in steps]
+            lines.append(f"v{name}{bit} {name}{bit} 0 {pwl(bit_steps)}")
+    return lines
+
+
+def logic_loop_lines(fit, temperature, detune=0.0, writes=(), watches=(), ring="live", reference_shift=0.0,
+                     reference_stop=None):
+    """The model loop under the control logic. temperature and detune are a value or a list of
+    (time, value) corners. ring is "live", "latched" (held off until the first low pulse of
+    ring_en) or "dead". reference_shift delays the reference of the pfd and comparators against
+    the logic's; reference_stop holds the reference low from that time on."""
+    vdd = fit["vdd"]
+    loop = fit["loop"]
+    instance = " ".join(f"{key}={loop[key]:.8g}" for key in fitting.LOOP_KEYS)
+
+    def source(name, value):
+        if isinstance(value, (int, float)):
+            return f"v{name} {name} 0 {value}"
+        return f"v{name} {name} 0 pwl({' '.join(f'{time:.10g} {level:.8g}' for time, level in value)})"
+
+    lines = [
+        f".param vdd={vdd}",
+        f".include {SUBCIRCUITS}",
+        f".include {LOGIC}",
+        f"vdd vdd 0 {vdd}",
+        "nref ref_free reference_fit",
+        f"vreset reset_n 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE:.6g} {vdd})",
+        *register_bus(writes, watches, vdd),
+        source("temp", temperature),
+        source("detune", detune),
+    ]
+
+    # reference, stopped low half a period after a rising edge
+    if reference_stop is None:
+        lines.append("rref ref_free ref 1")
+    else:
+        lines.append(f"bref ref 0 v = v(ref_free) * (time < {reference_stop:.10g} ? 1 : 0)")
+    if reference_shift:
+        lines += [f".model shifted reference_clock vdd={vdd} fref={fitting.REFERENCE_HZ} "
+                  f"first_edge={REFERENCE_START + reference_shift:.10g}",
+                  "nshifted ref_loop_free shifted"]
+        if reference_stop is None:
+            lines.append("rref_loop ref_loop_free ref_loop 1")
+        else:
+            lines.append(f"bref_loop ref_loop 0 v = v(ref_loop_free) * (time < {reference_stop + reference_shift:.10g}"
+                         " ? 1 : 0)")
+    else:
+        lines.append("rref_loop ref ref_loop 1")
+
+    # oscillator enable, optionally held off by a latch
+    if ring == "live":
+        lines.append("rring_en ring_en ring_loop_en 1")
+    elif ring == "dead":
+        lines.append("vring_loop_en ring_loop_en 0 0")
+    elif ring == "latched":
+        lines += [
+            "aring_sense [ring_en] [ring_en_d] ring_sense",
+            "aring_invert ring_en_d ring_en_low ring_invert",
+            "aring_latch ring_one ring_en_low null null ring_alive null ring_latch",
+            "aring_one ring_one ring_tie",
+            "aring_gate [ring_en_d ring_alive] ring_loop_en_d ring_gate",
+            "aring_drive [ring_loop_en_d] [ring_loop_en] ring_drive",
+            f".model ring_sense adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1e-12 fall_delay = 1e-12)",
+            ".model ring_invert d_inverter(rise_delay = 1e-12 fall_delay = 1e-12)",
+            ".model ring_latch d_dff(clk_delay = 1e-12 set_delay = 1e-12 reset_delay = 1e-12 ic = 0 "
+            "rise_delay = 1e-12 fall_delay = 1e-12)",
+            ".model ring_tie d_pullup",
+            ".model ring_gate d_and(rise_delay = 1e-12 fall_delay = 1e-12)",
+            f".model ring_drive dac_bridge(out_low = 0 out_high = {vdd} t_rise = 100e-12 t_fall = 100e-12)",
+        ]
+    else:
+        raise ModelError(f"ring must be live, latched or dead, not {ring!r}")
+
+    lines += [
+        "xlogic ref fb lo hi reset_n reg_write reg_address2 reg_address1 reg_address0",
+        "+ reg_write_data7 reg_write_data6 reg_write_data5 reg_write_data4",
+        "+ reg_write_data3 reg_write_data2 reg_write_data1 reg_write_data0",
+        "+ bias_en ring_en preset mode band3 band2 band1 band0 code4 code3 code2 code1 code0",
+        "+ ratio4 ratio3 ratio2 ratio1 ratio0 locked cal_fail ref_lost drift_lo drift_hi",
+        "+ reg_read_data7 reg_read_data6 reg_read_data5 reg_read_data4",
+        "+ reg_read_data3 reg_read_data2 reg_read_data1 reg_read_data0 vdd 0 control_logic",
+        "xloop ref_loop bias_en ring_loop_en preset mode band3 band2 band1 band0 code4 code3 code2 code1 code0",
+        f"+ ratio4 ratio3 ratio2 ratio1 ratio0 temp detune fb lo hi vctrl vtune vdd 0 model_loop {instance}",
+        ".ic v(vctrl)=0 v(xloop.xfilter.zero)=0 v(vtune)=0",
+        ".options method=trap rshunt=1e12",
+    ]
+    return lines
+
+
+LOGIC_VECTORS = ("ref", "ref_loop", "fb", "vctrl", "vtune", "ring_loop_en", *LOGIC_OUTPUTS,
+                 *(f"band{bit}" for bit in (3, 2, 1, 0)), *(f"ratio{bit}" for bit in (4, 3, 2, 1, 0)),
+                 *(f"reg_read_data{bit}" for bit in reversed(range(8))))
+
+
+def logic_transient(fit, folder, name, stop, step=1e-9, **options):
+    """Runs the model loop under the logic to `stop` and returns its waveform, with the digital
+    outputs as booleans and band, ratio and reg_read_data as integers."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = compile_models(folder)
+    if not (folder / COSIM_IMAGE).is_file():
+        compile_logic(folder)
+    deck = folder / f"{name}.sp"
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    # a stopped ring at a whole cycle would hold fb at vdd/2, where the bridges chatter, so it starts low
+    deck.write_text("\n".join([
+        f"traclk loop model under the control logic: {name}",
+        model_card(fit, 0.75),
+        *logic_loop_lines(fit, **options),
+        ".control",
+        "set num_threads=1",
+        *(f"pre_osdi {path}" for path in compiled),
+        f"tran {step} {stop} 0 {step}",
+        f"write {raw} {' '.join(f'v({vector})' for vector in LOGIC_VECTORS)}",
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    _, cpu = run(deck, timeout=3600)
+    try:
+        wave = read_raw(raw)
+    except WaveformError as error:
+        raise ModelError(str(error)) from None
+    raw.unlink()
+    return digital_view(wave, fit["vdd"]), cpu
+
+
+def digital_view(wave, vdd):
+    """Waveform with logic outputs thresholded at vdd/2 and the buses as integers. An output
+    that stays between a quarter and three quarters of vdd for over 2.5 ns, longer than two of
+    the run's largest steps, is unknown, an error."""
+    view = {"time": wave["time"]}
+    for name, values in wave.items():
+        if name.startswith("v(") and name.endswith(")"):
+            view[name[2:-1]] = values
+    buses = {"band": 4, "ratio": 5, "reg_read_data": 8}
+    digital = ["ref", "fb", *LOGIC_OUTPUTS, *(f"{bus}{bit}" for bus, width in buses.items() for bit in range(width))]
+    missing = [name for name in digital if name not in view]
+    if missing:
+        raise ModelError(f"the waveform lacks {', '.join(missing)}")
+    for name in digital:
+        middle = (view[name] > vdd / 4) & (view[name] < 3 * vdd / 4)
+        if longest_high(view["time"], middle) > 2.5e-9:
+            raise ModelError(f"{name} sits between the logic levels for over 2.5 ns")
+    for name in LOGIC_OUTPUTS:
+        view[name] = view[name] > vdd / 2
+    for bus, width in buses.items():
+        view[bus] = sum((view[f"{bus}{bit}"] > vdd / 2).astype(int) << bit for bit in range(width))
+    return view
+
+
+# reading the logic's outputs
+
+def _checked(time, *signals):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise ModelError("the time axis is empty, not finite or not increasing")
+    arrays = []
+    for signal in signals:
+        signal = np.asarray(signal)
+        if signal.shape != time.shape:
+            raise ModelError(f"a signal has {signal.shape} points where time has {time.shape}")
+        arrays.append(signal)
+    return (time, *arrays)
+
+
+def high_intervals(time, level):
+    """(start, end) of each stretch in which level is true, from the first point at which it
+    reads true to the first at which it reads false. A stretch still high ends at the last point."""
+    time, level = _checked(time, level)
+    level = level.astype(bool)
+    change = np.diff(level.astype(int))
+    starts = list(time[1:][change == 1])
+    ends = list(time[1:][change == -1])
+    if level[0]:
+        starts.insert(0, time[0])
+    if level[-1]:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
+def longest_high(time, level, start=-np.inf, end=np.inf):
+    """Longest stretch in which level is true, clipped to start and end, in seconds."""
+    lengths = [min(stop, end) - max(begin, start) for begin, stop in high_intervals(time, level)]
+    return max([0.0, *lengths])
+
+
+def first_high(time, level, after=-np.inf):
+    """First time at or after `after` at which level reads true, or None."""
+    time, level = _checked(time, level)
+    index = np.nonzero(level.astype(bool) & (time >= after))[0]
+    return float(time[index[0]]) if len(index) else None
+
+
+def held(time, level, start, end):
+    """True when level reads true at every point from start to end, and the wave spans them."""
+    time, level = _checked(time, level)
+    if start > end or time[0] > start or time[-1] < end:
+        raise ModelError(f"the wave from {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us does not span "
+                         f"{start * 1e6:.3f} to {end * 1e6:.3f} us")
+    inside = (time >= start) & (time <= end)
+    return bool(np.all(level.astype(bool)[inside]))
+
+
+def codes_between(time, code, start, end):
+    """The distinct values of an integer bus from start to end."""
+    time, code = _checked(time, code)
+    return sorted({int(value) for value in code[(time >= start) & (time <= end)]})
+
+
+def falls_between(time, level, start, end):
+    """Number of times level goes from true to false after start and up to end."""
+    time, level = _checked(time, level)
+    level = level.astype(bool)
+    falls = time[1:][level[:-1] & ~level[1:]]
+    return int(np.count_nonzero((falls > start) & (falls <= end)))
+
+
+def value_at(time, signal, when):
+    """The value at the last point at or before `when`."""
+    time, signal = _checked(time, signal)
+    index = np.searchsorted(time, when, side="right") - 1
+    if index < 0 or when > time[-1]:
+        raise ModelError(f"{when * 1e6:.3f} us is outside the wave")
+    return signal[index]
+
+
+def falling_to(x, y, fraction):
+    """First x, interpolated, at which y falls to `fraction` of its first value."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2 or not np.all(np.isfinite(x) & np.isfinite(y)):
+        raise ModelError("the curve is empty, uneven or not finite")
+    if np.any(np.diff(x) <= 0) or y[0] <= 0:
+        raise ModelError("the curve's x does not increase, or its first value is not positive")
+    level = fraction * y[0]
+    below = np.nonzero(y <= level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ModelError(f"the curve never falls to {fraction:g} of its first value")
+    index = below[0]
+    return float(x[index - 1] + (level - y[index - 1]) * (x[index] - x[index - 1]) / (y[index] - y[index - 1]))

@@ -40,6 +40,7 @@ RING_NODES = [f"r{index}" for index in range(8)]
 # stage 1 drives r5 from r0 and r4, and its other output is r1
 KICKED_NODE = "r5"
 STAGE_PORTS = {"inp": "r0", "inn": "r4", "outp": "r5", "outn": "r1"}
+RAIL_MARGIN = 0.01
 
 KICKS = 24
 KICK_SPACING = 2
@@ -701,20 +702,27 @@ def stage_noise(runner, ring):
     switches gave under 0.1 % of this noise and are left out."""
     env = runner.env
     ports = STAGE_PORTS
+
+    # ring nodes overshoot the rails by up to 20 mV, and with a gate held above the rail and a
+    # drain near ground BSIM4 gives the channel noise as nan (ff, -40 C), so the held levels
+    # stay 10 mV inside the rails
+    def level(port, index):
+        return min(max(ring.samples[ports[port]][index], RAIL_MARGIN), env.vdd - RAIL_MARGIN)
+
     lines = [
         f"vdd vdd 0 {env.vdd}",
         f"vbp vbp 0 {ring.vbp:.6f}",
         f"vbn vbn 0 {ring.vbn:.6f}",
-        f"vinp inp 0 dc {ring.samples[ports['inp']][0]:.6f} ac 1",
-        f"vinn inn 0 {ring.samples[ports['inn']][0]:.6f}",
-        f"vholdp outp 0 {ring.samples[ports['outp']][0]:.6f}",
-        f"vholdn outn 0 {ring.samples[ports['outn']][0]:.6f}",
+        f"vinp inp 0 dc {level('inp', 0):.6f} ac 1",
+        f"vinn inn 0 {level('inn', 0):.6f}",
+        f"vholdp outp 0 {level('outp', 0):.6f}",
+        f"vholdn outn 0 {level('outn', 0):.6f}",
         "hsense sense 0 vholdp 1",
         stage_instance(env.netlist),
     ]
     cases = []
     for index in range(len(ring.phase)):
-        cases.append([f"alter v{source} dc={ring.samples[ports[port]][index]:.6f}"
+        cases.append([f"alter v{source} dc={level(port, index):.6f}"
                       for source, port in (("inp", "inp"), ("inn", "inn"), ("holdp", "outp"), ("holdn", "outn"))])
     frequencies = (*FLICKER_HZ, WHITE_HZ)
     found = noise_cases(runner, "stage_noise", "ring stage current noise over a cycle", lines, "v(sense)",

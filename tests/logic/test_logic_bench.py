@@ -66,3 +66,42 @@ def test_synthesis_script_guards():
     assert "select -assert-none t:$*" in script
     assert script.count("check -assert") == 2
     assert bench.COSIM_TOP not in script
+
+
+def test_case_lines_counted():
+    counts = bench.parse_cases(case("cases_one_failed.txt"))
+    assert counts == {"cases": 3, "failures": 1}
+    counts = bench.parse_cases(case("cases_all_passed.txt"))
+    assert counts == {"cases": 2, "failures": 0}
+
+
+@pytest.mark.parametrize("name", ["cases_garbled.txt", "cases_repeated.txt", "cases_missing.txt",
+                                  "cases_no_reason.txt"])
+def test_unreadable_case_lines_fail(name):
+    with pytest.raises(bench.BenchError):
+        bench.parse_cases(case(name))
+
+
+def test_case_reports_its_first_failures_and_errors():
+    found = bench.Case("lock_n12_ss", "search and lock")
+    assert found.line() == "case lock_n12_ss: passed"
+    assert found.expect(True, "never shown")
+    assert not found.expect(False, "locked never set")
+    found.expect(False, "band 7")
+    assert found.line() == "case lock_n12_ss: failed (locked never set; band 7)"
+    broken = bench.Case("dead_ring", "")
+    broken.error = "ngspice failed"
+    assert broken.line() == "case dead_ring: failed (could not run: ngspice failed)"
+    assert bench.parse_cases("\n".join([found.line(), broken.line()])) == {"cases": 2, "failures": 2}
+
+
+def test_detuned_ring_and_state_fields():
+    fit = bench.load_fit("ss")
+    faster = bench.detuned(fit["ring"], 0.05)
+    for band, vtune in ((0, 0.6), (15, 1.1)):
+        assert bench.fitting.ring_frequency(faster, band, vtune, 105.0) == pytest.approx(
+            1.05 * bench.fitting.ring_frequency(fit["ring"], band, vtune, 105.0), rel=1e-12)
+    assert bench.state_fields(6 | 2 << 3 | 3 << 5) == {"state": 6, "cause": 2, "restarts": 3}
+    assert bench.state_fields(4 | 1 << 5) == {"state": 4, "cause": 0, "restarts": 1}
+    # a quarter period before a rising edge, in the low half of the reference
+    assert bench.quiet_time(1200) == pytest.approx(24.0e-6)

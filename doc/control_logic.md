@@ -165,16 +165,20 @@ must be the deck's ground. The RTL outputs change 300 ps after the clock edge.
 
 d_cosim orders separate ports unreliably, so `traclk_logic_cosim` carries one 17-bit input
 vector and one 31-bit output vector, most significant bit first in the bridge lists. The run
-folder must hold `control_logic.vvp`, compiled there before ngspice starts (the function
-`compile_cosim` of `benches/logic.py`). d_cosim sets every input to 0 before the first
+folder must hold `control_logic.vvp`, compiled there before ngspice starts
+(`traclk.model_loop.compile_logic`). d_cosim sets every input to 0 before the first
 time step, so `reset_n` falls at time zero whatever the deck drives.
 
 ## Verification
 
-`python3 benches/logic.py` runs the reset test, the RTL testbench and the synthesis, and
-prints `unknown_outputs`, `rtl_failures`, `rtl_cases`, `rtl_checks`, `cells` and
-`area_um2`. It exits non-zero when a tool is missing, a run fails or times out, or a result
-can't be read. The bench around the loop model is not built yet.
+`python3 benches/logic.py` runs the reset test, the RTL testbench and the synthesis, then
+the closed-loop cases around the loop model. It prints `unknown_outputs`, `rtl_failures`,
+`rtl_cases`, `rtl_checks`, `cells` and `area_um2`, a line `case NAME: passed` or
+`case NAME: failed (why)` for each closed-loop case with its figures, and then `failures`
+and `cases` of the closed-loop cases. It exits non-zero when a tool is missing, a run fails
+or times out, a result can't be read, or the RTL testbench reports a failure. A case that
+can't run is printed as failed with its reason and also makes the exit non-zero.
+`--case NAME` runs one closed-loop case and `--loop-only` skips the Icarus and Yosys steps.
 
 The reset test (`tests/logic/reset_test.sv`) drives every input, asserts `reset_n` with `ref`
 running and `fb` stopped, releases it, enables the logic through lock, reads every register
@@ -202,6 +206,118 @@ that is a delayed copy of `ref` once settled and free-running otherwise.
 | Dead ring and a ring latched once | Three `ring_en` pulses then `cal_fail` with cause 2, manual band kept, one restart then lock |
 | Stopped reference | `ref_lost` 66 feedback edges after the stop (64 to 68 accepted), `locked` cleared while stopped, flags kept and a search on return |
 | SETTLE 20, enable cleared | Step timing, return to idle |
+
+## Closed-loop bench
+
+Each case runs the RTL by d_cosim inside ngspice, in the loop model of `model/loop_model.spice`
+(`model_loop`: PFD, pump, filter, window comparators, and the OpenVAF ring and divider). The
+deck is written by `traclk.model_loop.logic_transient`. The rings are the fits that the model
+bench made at the slow and fast corners, `tests/cases/model_fit_ss.json` (1.71 V, 105 C) and
+`tests/cases/model_fit_ff.json` (1.89 V, -40 C), with their pump, PFD and filter values, and
+each case runs at its fit's supply and temperature unless it ramps the `temp` node. The
+reference is `model/reference_clock.va`, and the register bus is driven by pwl sources that
+follow the write rules above. Between writes the bus addresses `STATE`, so `reg_read_data`
+records the state, fail cause and restart count throughout the run. A run is trapezoidal with
+a 1 ns largest step. An output that stays between a quarter and three quarters of vdd for
+more than 2.5 ns counts as unknown and voids the run.
+
+The bench acts on the loop only through the model's own inputs:
+
+| Stimulus | How it is applied |
+|---|---|
+| Frequency error | The `detune` node of the ring, as a pwl source |
+| Temperature | The `temp` node, in C |
+| Feedback 1 ns late or early | A second reference source 1 ns later or earlier drives the PFD and comparators, while the logic keeps the first |
+| Stopped reference | The reference is held low from a quarter period before a rising edge |
+| Stalled ring | The ring's `en` is gated by a d_dff that a falling `ring_en` sets, so the ring gives no edge until the first restart |
+| Dead ring | The ring's `en` is tied low |
+| Open loop | `ICP` written to 0 |
+
+A case that calibrates writes `NDIV` and `ICP` to N from 0.2 us and then `CTRL` with enable,
+which starts the search at the reset values of `BAND` and `SETTLE`. The cases about lock
+detection set the band found by `traclk.fit.search_band` by hand, which leaves out the
+search and brings lock about 16 us sooner. Every locking case requires that `cal_fail` stays
+clear, that `locked` rises and then stays set to the end of the run at least four windows
+later with one band, that the band is the one `search_band` predicts on the fitted ring, that
+vctrl over the last window lies between the drift taps, and that the last window holds the
+reference count of feedback edges plus or minus one. Lock times are counted from the write
+of enable.
+
+The loop held slow at the top of band 15 is set up from the model pump's own limit. A dc
+sweep of `model_pump` with up held on finds the vctrl at which its current falls to the
+charge that the down reset pulse takes back (1.310 V on the ss fit), and `detune` puts the
+ring's frequency there 0.2 % below the target. A loop that slips at its limit runs slower on
+average than its top, because the PFD's up duty falls back after each slip, so that case
+runs 0.43 % slow. A second case puts the top 0.05 % below the target, which is as close to
+the hold boundary as the setup allows, and runs 0.25 % slow. Both move the frequency 2 us
+after lock with `relock` clear, and require that `locked` never reads 1 for more than one
+window of 128 reference cycles after the lock from before is lost.
+
+| Case | Checks | Result |
+|---|---|---|
+| `lock_n12_ss` | Search and lock at N = 12 on the ss ring | passed: band 12, vctrl 0.783 V, lock at 25.81 us |
+| `lock_n16_ss` | Search and lock at N = 16 on the ss ring | passed: band 15, vctrl 0.920 V, lock at 33.57 us |
+| `lock_n12_ff` | Search and lock at N = 12 on the ff ring | passed: band 0, vctrl 0.661 V, lock at 37.45 us |
+| `lock_n16_ff` | Search and lock at N = 16 on the ff ring | passed: band 4, vctrl 0.878 V, lock at 25.81 us |
+| `cal_fail` | N = 16 on the ss ring detuned -11.94 %, so band 15 at the upper drift tap runs 5 % slow: `cal_fail` with cause 1, `locked` never set | passed: band 15, `cal_fail` at 23.33 us |
+| `fastest_band` | N = 16 on the ss ring detuned +3.93 %, so that band 15 locks at mid vctrl and band 14 reads above the narrow window | passed: band 15, vctrl 0.831 V, lock at 33.57 us |
+| `frequency_error` | ff ring, N = 16, locked, `ICP` written to 0 at 24 us and detune stepped to +0.5 % at 25 us: `locked` cleared, never set again, sticky lock-lost bit set | passed: lost after 2.64 windows, feedback 0.499 % fast |
+| `reference_stop` | ss ring, N = 16, locked, reference stopped at 24 us: `ref_lost` after 64 to 68 feedback edges, `locked` cleared while stopped | passed: `ref_lost` after 67 edges |
+| `aligned` | ss ring, N = 12, feedback on the logic's reference edge: lock held | passed: offset 0.006 ns, lock at 18.05 us |
+| `fb_late_1ns` | The same with the feedback 1 ns late | passed: offset 1.006 ns, lock at 18.05 us |
+| `fb_early_1ns` | The same with the feedback 1 ns early | passed: offset -0.994 ns, lock at 18.05 us |
+| `stall_restart` | ss ring, N = 12, ring held off until the first `ring_en` pulse: one restart counted in `STATE`, then search and lock | passed: one restart, band 12, lock at 26.21 us |
+| `dead_ring` | ss ring, N = 12, ring never enabled: three `ring_en` pulses, then `cal_fail` with cause 2 and no further pulse | passed: `cal_fail` at 5.43 us |
+| `slow_end` | ss ring, band 15 by hand, N = 16, top of the range 0.2 % below the target: lock from before lost, then `locked` never set for more than a window | passed: 0.43 % slow, lost 3.21 us after the move, then never set |
+| `slow_end_edge` | The same with the top 0.05 % below the target | passed: 0.25 % slow, lost 5.77 us after the move, then never set |
+| `drift_ramp` | ff ring, N = 16, `relock` set, search and lock at -40 C, detune ramped to -6.66 % and then the temperature to 105 C over 40 us, carrying vctrl past the upper drift tap: `drift_hi` raised during the ramp, lock and band kept | passed: band 4, flag 38.07 us into the ramp, vctrl up to 1.301 V |
+| `ndiv_refused` | `NDIV` written 12, then 17 and 11: reads back 12, ratio output 12 throughout | passed |
+| `manual_band_restart` | ss ring, N = 12, band 12 by hand, ring held off until the first `ring_en` pulse: band output 12 throughout, one restart, lock | passed: lock at 18.45 us |
+
+The last two cases share one run. The results are from
+`signoff sim signoff/traclk.toml logic --corner tt -j 1`, on the model fitted to the schematic
+cells, with the fits of `tests/cases/` of this commit. The bench runs three cases at a time,
+each ngspice on one thread, and took 5 min 2 s of wall time and 11 min of CPU.
+
+## Temperature ramp
+
+The model bench's temperature ramp (`traclk.model_loop.ramp`, figure `model.ramp_held`) runs
+the same deck on the corner's own fit, made by the same bench run. The logic searches and
+locks with `temp` at one end of -40 and 105 C, and from 44 us the node ramps to the other
+end over 100 us and is held there for 4 us, both ways at N = 12 and 16. `ramp_held` is 1
+only when `locked` was set before the ramp and stayed set to the end, the band did not
+change after lock, and vctrl stayed between 0.45 and 1.30 V times vdd/1.8 from the start of
+the ramp. No drift flag was raised in any of these runs. The fitted drift is the ring's
+frequency change from -40 to 105 C at the locked band and the vtune at lock.
+
+| Corner | N | From | Band | vctrl over the ramp (V) | Fitted drift | Held |
+|---|---|---|---|---|---|---|
+| ss | 12 | -40 C | 12 | 0.770 to 0.792 | 0.43 % | 1 |
+| ss | 12 | 105 C | 12 | 0.771 to 0.792 | 0.45 % | 1 |
+| ss | 16 | -40 C | 15 | 0.888 to 0.921 | -0.91 % | 1 |
+| ss | 16 | 105 C | 15 | 0.889 to 0.920 | -0.98 % | 1 |
+| ff | 12 | -40 C | 0 | 0.660 to 0.729 | -3.70 % | 1 |
+| ff | 12 | 105 C | 0 | 0.660 to 0.729 | -4.76 % | 1 |
+| ff | 16 | -40 C | 4 | 0.877 to 1.065 | -7.03 % | 1 |
+| ff | 16 | 105 C | 6 | 0.750 to 0.869 | -7.17 % | 1 |
+| tt | 12 | -40 C | 6 | 0.848 to 0.891 | -1.95 % | 1 |
+| tt | 12 | 105 C | 6 | 0.848 to 0.891 | -2.27 % | 1 |
+| tt | 16 | -40 C | 11 | 0.898 to 0.973 | -3.13 % | 1 |
+| tt | 16 | 105 C | 12 | 0.791 to 0.844 | -2.91 % | 1 |
+
+The rows are from `signoff sim signoff/traclk.toml model --corner CORNER -j 1`, on the model
+fitted to the schematic cells. The ss run took 11 min 4 s and the tt run 11 min 26 s, both
+with `ramp_held` = 1 and least margins to the control range of 0.314 and 0.327 V. The ff run printed
+`ramp_held = 1` with a least margin of 0.188 V but then exited with an error in the jitter
+budget (a noise source of the ring reads -nan), so signoff recorded no ff figures from it.
+
+## Fault check
+
+A copy of the RTL without the rule that four windows must sum to exactly 512 fails `slow_end`
+and `slow_end_edge`, with `locked` set for 4 and 5 windows after the loss
+(`python3 benches/logic.py --loop-only --case slow_end --case slow_end_edge` on the copy).
+
+## Synthesis
 
 The synthesis reads `rtl/` with `read_slang`, fails on a latch or a combinational loop before
 mapping, maps to `sky130_fd_sc_hd` at `tt_025C_1v80` without the `lpflow` and probe cells,
