@@ -2,21 +2,38 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test vco loop loop-full check signoff pending clean
+.PHONY: all build test vco loop loop-full model logic budget check signoff pending clean
 
 all: check
 
-# nothing is compiled yet: the cells are hand-written SPICE
+# the cells are hand-written SPICE; the benches compile their own copies of the model and the RTL
 build:
 	@for cell in receiver pfd charge_pump loop_filter ring_vco phase_buffers divider bias window_comparator; do \
 	    test -f spice/$$cell.spice || { echo "spice/$$cell.spice is missing"; exit 1; }; \
 	done
+	@mkdir -p build/model build/rtl
+	@for source in model/*.va; do \
+	    openvaf $$source -o build/model/$$(basename $$source .va).osdi >build/model/openvaf.log 2>&1 \
+	        || { cat build/model/openvaf.log; echo "openvaf failed on $$source"; exit 1; }; \
+	done
+	iverilog -g2012 -Wall -s traclk_logic -o build/rtl/traclk_logic.vvp $(filter-out rtl/traclk_logic_cosim.sv,$(wildcard rtl/*.sv))
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-vco loop:
+vco loop model:
 	signoff sim signoff/traclk.toml $@ --corner $(CORNER)
+
+logic:
+	signoff sim signoff/traclk.toml logic --corner tt
+
+# jitter estimate by source at the typical corner, from the model bench, with its plot
+budget:
+	signoff sim signoff/traclk.toml model --corner tt --out build/budget
+	@grep -h "estimate" build/budget/spec/model/tt/command.log
+	$(PYTHON) doc/plots/phase_noise.py build/budget/spec/model/tt/phase_noise.csv build/phase_noise.png \
+	    "phase noise estimate by source, 800 MHz, tt, schematic"
+	@echo "plot: build/phase_noise.png"
 
 # the whole transistor loop for 2 us, over an hour a corner, so outside CI
 loop-full:
