@@ -79,18 +79,19 @@ let cerr = abs(v(xfilter.zero)-v(vmid))
 meas tran tpresetcap when cerr=0.01 cross=last > /dev/null
 
 * figures
-let up = vector(3)
-let dn = vector(3)
-let up[0] = iup1
-let up[1] = iup2
-let up[2] = iup3
-let dn[0] = -idn1
-let dn[1] = -idn2
-let dn[2] = -idn3
-let mis = 200*abs(up-dn)/(up+dn)
-let iup_ua = up[1]*1e6
-let idn_ua = dn[1]*1e6
-let unit_ua = (up[1]+dn[1])/2/16*1e6
+* source and sink currents, named apart from the up and dn nodes
+let isource = vector(3)
+let isink = vector(3)
+let isource[0] = iup1
+let isource[1] = iup2
+let isource[2] = iup3
+let isink[0] = -idn1
+let isink[1] = -idn2
+let isink[2] = -idn3
+let mis = 200*abs(isource-isink)/(isource+isink)
+let iup_ua = isource[1]*1e6
+let idn_ua = isink[1]*1e6
+let unit_ua = (isource[1]+isink[1])/2/16*1e6
 let mismatch_pct = vecmax(mis)
 let leak = vector(3)
 let leak[0] = abs(ilk1)

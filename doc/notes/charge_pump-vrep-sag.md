@@ -8,3 +8,5 @@ A single-stage buffer can deliver no more than its tail currents, so on a long u
 
 ## Fix
 The tails are 10 uA each (six units) and vrep carries 5 pF of MIM. The first 20 ns of one-sided steering now move vrep by 72 to 108 mV over tt, ss and ff. Longer one-sided pulses, which occur only while the loop acquires, still pull vrep towards a rail, so the comparators should be read only after the loop has settled.
+
+The folded-cascode buffer that later replaced the two halves (charge_pump-replica-offset.md) keeps the 5 pF and has twelve-unit tails. The bench reads 66, 81 and 97 mV of sag at ss, tt and ff.
