@@ -37,7 +37,7 @@ budget:
 
 # the whole transistor loop for 2 us, over an hour a corner, so outside CI
 loop-full:
-	signoff sim signoff/traclk.toml loop_full --corner $(CORNER)
+	signoff sim benches/loop_full.toml loop --corner $(CORNER) --out build/loop_full
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from traclk import measure  # noqa: E402
+from traclk import kit, measure  # noqa: E402
 from traclk.waveform import SimulationError, check_log, read_raw, read_wrdata  # noqa: E402
 
 REFERENCE_HZ = 50e6
@@ -78,19 +78,6 @@ def bits(value, width):
 def levels(prefix, value, width, vdd):
     return [f"v{prefix}{width - 1 - index} {prefix}{width - 1 - index} 0 {bit * vdd}"
             for index, bit in enumerate(bits(value, width))]
-
-
-def kit_inverter():
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    lines, inside = [], False
-    for line in library.read_text().splitlines():
-        if line.startswith(".subckt sky130_fd_sc_hd__inv_1 "):
-            inside = True
-        if inside:
-            lines.append(line)
-            if line.startswith(".ends"):
-                return "\n".join(lines)
-    raise BenchError(f"sky130_fd_sc_hd__inv_1 not found in {library}")
 
 
 def phase_loads():
@@ -250,7 +237,7 @@ def write_deck(env, name, title, lines, analysis, vectors, models, behavioural=F
     text = "\n".join([
         title,
         *includes,
-        kit_inverter(),
+        kit.inverter(BenchError),
         *lines,
         # a path to ground on every node, for the operating point of the divider's dynamic nodes
         ".options method=trap rshunt=1e12",

@@ -61,8 +61,6 @@ def main():
     options = parser.parse_args()
     env = environment()
     folder = env["folder"]
-    vdd = env["vdd"]
-    scale = fitting.scale(vdd)
 
     fit, currents, fit_cpu = block_fit(env)
     command = " ".join(shlex.quote(part) for part in ["python3", "benches/model.py", *sys.argv[1:]])
@@ -131,14 +129,21 @@ def main():
     print(f"step_last_error_ps = {errors[-1] * 1e12:.1f}")
 
     # temperature ramp with the logic in the loop, both ways at N = 12 and 16, two runs at a time
+    # and the jitter budget beside them, since neither needs the other
     runs = [(ratio, cold_to_hot) for ratio in (12, 16) for cold_to_hot in (True, False)]
-    try:
-        model_loop.compile_models(folder)
-        model_loop.compile_logic(folder)
-        with ThreadPoolExecutor(RAMP_WORKERS) as pool:
-            ramps = list(pool.map(lambda run: model_loop.ramp(fit, folder, *run), runs))
-    except model_loop.ModelError as error:
-        raise BenchError(str(error)) from None
+    with ThreadPoolExecutor(1) as background:
+        budget_job = background.submit(jitter_budget, fit, results[STEP_RATIO])
+        try:
+            model_loop.compile_models(folder)
+            model_loop.compile_logic(folder)
+            with ThreadPoolExecutor(RAMP_WORKERS) as pool:
+                ramps = list(pool.map(lambda run: model_loop.ramp(fit, folder, *run), runs))
+        except model_loop.ModelError as error:
+            raise BenchError(str(error)) from None
+        try:
+            estimate = budget_job.result()
+        except noise.NoiseError as error:
+            raise BenchError(f"jitter budget: {error}") from None
     held, margin, records = True, math.inf, []
     for (ratio, cold_to_hot), record in zip(runs, ramps):
         tag = f"ramp_n{ratio}_{'up' if cold_to_hot else 'down'}"
@@ -167,10 +172,6 @@ def main():
     print(f"ramp_held = {int(held)}")
 
     # jitter, an estimate from .noise and the ring's impulse sensitivity
-    try:
-        estimate = jitter_budget(fit, results[STEP_RATIO])
-    except noise.NoiseError as error:
-        raise BenchError(f"jitter budget: {error}") from None
     for line in estimate.lines():
         print(line)
     for name, value in estimate.figures():

@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from traclk.measure import band_overlap_pct, crossings, frequency, largest_step_pct, smallest_step_pct  # noqa: E402
+from traclk import kit  # noqa: E402
 from traclk.waveform import read_wrdata  # noqa: E402
 
 BANDS = range(16)
@@ -24,7 +24,6 @@ TARGET_HZ = 800e6
 CYCLES = 5
 SKIP = 3
 STEPS_PER_CYCLE = 50
-CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class BenchError(Exception):
@@ -36,19 +35,6 @@ def environment(name):
     if not value:
         raise BenchError(f"{name} is not set; run this bench through signoff")
     return value
-
-
-def kit_inverter():
-    """The kit's inv_1, copied at run time, since kit files are never committed."""
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIBRARY
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the standard cell netlist: {error}") from None
-    match = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", text, re.M | re.S)
-    if not match:
-        raise BenchError(f"{path}: sky130_fd_sc_hd__inv_1 not found")
-    return match.group(0)
 
 
 def circuit(vdd):
@@ -118,7 +104,7 @@ def simulate(name, points, vdd, power=False, retry=True):
         f"vco sweep {name}",
         f".include {header}",
         f".include {netlist}",
-        kit_inverter(),
+        kit.inverter(BenchError),
         "",
         circuit(vdd),
         "",

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work against the specification, by reading and hand
 calculation, and again later from the plan alone. Each finding below has its failing case,
 its severity, the fix and the run or test that covers it. No limit was eased. Where the
-covering test belongs to a part that is not built yet, the row says so, and the part stands
-in ``signoff/pending``.
+covering test belongs to a part that is not built yet (the ring's layout work), the row
+says so, and the part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -26,8 +26,8 @@ First review
      - blocks the temperature ramp row
      - Lock is lost only on a count error. The search ends inside a narrow window at mid
        plus and minus 80 mV, and bands span 40 %, so a ramp moves vctrl at most 0.29 V.
-     - ``temperature_ramp`` of the model bench, both ways (model not built yet); a logic
-       bench case with the ramp (logic not built yet).
+     - ``temperature_ramp`` of the model bench, both ways at N = 12 and 16 with the logic
+       in the loop; the logic bench's temperature ramp case (a drift flag, no band change).
    * - 2
      - ff with low passives at N = 12 and a loop product 30 % low gives 46 deg of phase
        margin; ss with high passives gives 1.43 MHz of bandwidth.
@@ -35,8 +35,8 @@ First review
      - R1 18 kohm, C1 20 pF, C2 0.3 pF, R3 10 kohm, C3 0.2 pF, unit pump current 1.67 uA,
        and the loop product held within plus or minus 20 % by referring the pump current and
        the ring's V-to-I to res_high_po and the supply.
-     - The loop bench prints ``loop_product`` at each corner; the bandwidth and margin rows
-       come with the model (not built yet).
+     - The loop bench prints ``loop_product`` at each corner; the model bench's bandwidth
+       and phase margin rows at every corner.
    * - 3
      - A binary bank with a first step of 8 to 13 % leaves vctrl 0.38 V from mid at ss and
        reports ``cal_fail``.
@@ -50,29 +50,29 @@ First review
        the reference domain samples the Gray count while it changes.
      - blocks lock indication
      - Capture on the falling reference edge, 10 ns from the feedback edge.
-     - Logic bench cases at 0 and plus and minus 1 ns (logic not built yet).
+     - Logic bench cases with the feedback edge on the reference edge and 1 ns either
+       side.
    * - 5
      - With the reference removed, the logic's clock stops and ``locked`` stays set.
      - function
      - A floor current keeps the ring running at vtune = 0, and a watchdog in the feedback
        domain clears ``locked`` and sets ``ref_lost``.
-     - ``f_vtune0_mhz`` of the ``vco`` bench; a stopped-reference logic case (logic not
-       built yet).
+     - ``f_vtune0_mhz`` of the ``vco`` bench; the logic bench's stopped-reference case.
    * - 6
      - Normalised to the 1 ns step, a model with twice or half the loop gain reads 10.5 and
        14.7 % and passes the 20 % agreement limit.
      - makes the agreement row vacuous
      - Normalise by the transistor run's rms over the cycles until its error falls below 2 %
        of the step.
-     - A unit test of the measure at 2, 0.5 and 1.1 times the gain (comes with the model).
+     - ``tests/test_measure.py`` (agreement at 2, 0.5 and 1.1 times the gain).
    * - 7
      - Each corner fixes one temperature, so the ramp's temperature term is never fitted and
        ``ramp_held`` reads 1 whatever the ring does.
      - makes the ramp row vacuous
      - The model command runs the ring at -40, 27 and 105 C at its corner and prints the
        fitted drift.
-     - The model bench and a test that a missing temperature term fails the fit (model not
-       built yet).
+     - The model bench (fits at -40, 27 and 105 C); ``tests/test_fit.py`` (a missing or
+       zero temperature term fails the fit).
    * - 8
      - The transistor loop may need 200,000 to 400,000 points, 10 to 30 minutes a corner.
      - a time-out fails the lock rows
@@ -86,7 +86,7 @@ First review
      - The jitter budget's parts did not add up (R1 alone gives 1.2 ps).
      - minor
      - Budget of ring 3.5 ps, R1 1.3 ps, receiver 1 ps and pump 0.5 ps.
-     - The model's noise budget by source (model not built yet).
+     - The model bench's jitter estimate by source (``make budget``).
 
 Second review
 -------------
@@ -126,18 +126,168 @@ Second review
      - loss of lock goes undetected
      - While locked, the difference of feedback and reference counts accumulates across
        windows, and ``locked`` clears when it reaches two.
-     - A logic case with a 0.5 % frequency error (logic not built yet).
+     - The logic bench's case with a 0.5 % frequency error while locked.
    * - 5
      - With 15 as the fastest code the search goes 8, 12, 14, 15, and its fifth step wraps
        to code 0; when neither band reads inside the narrow window no rule picks one.
      - can give ``cal_fail`` at a frequency band 15 holds
      - The fifth step stops at codes 0 and 15. When neither band reads inside the narrow
        window, the fourth step's band is kept and the drift taps decide ``cal_fail``.
-     - A logic case at the fastest band (logic not built yet).
+     - The logic bench's fastest-band case; ``tests/test_fit.py`` for the model's own
+       search.
    * - 6
      - The model's pump is a behavioural source with no compliance, so ``ramp_held`` can pass
        with vctrl at 1.38 V, beyond the real pump's 1.30 V.
      - hides a lost lock on the ramp
      - ``ramp_held`` fails whenever vctrl leaves 0.45 to 1.30 V, and the ramp runs at
        N = 12 and N = 16.
-     - The model bench (model not built yet).
+     - The model bench's ``temperature_ramp`` row at N = 12 and 16.
+
+Review of the first loop
+------------------------
+
+The landed loop was reviewed from its netlists, benches and a clean-clone CI run, with
+short block runs where a finding needed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``phase_error_ps`` came from the settling run, where ring, buffers and divider are
+       one fitted phase integrator: 8.5 ps at tt against 20.4 ps on the only whole
+       transistor run.
+     - the static phase error row reads low
+     - The figure comes from a run with every block on transistors, started from the
+       settling run's final state at the ring's searched lock voltage. The settling run's
+       figure is printed beside it.
+     - The ``loop`` bench at every corner (``phase_error_ps``, ``settle_phase_error_ps``).
+   * - L2
+     - At ss the settling run's error still rose 0.2 to 0.3 ps a cycle at 2 us (about 24 ps
+       settled against 12.75 ps printed); at ff it stepped from 0 to 12 ps inside the
+       averaging window.
+     - the static phase error row reads low at ss and ff
+     - The settling run goes on until the mean of its last 10 cycles is within 2 ps of the
+       10 before, and prints that difference.
+     - The ``loop`` bench (``settle_drift_ps``).
+   * - L3
+     - Started from a vctrl taken from a linear fit, the ten transistor cycles ran 0.2 %
+       fast at every corner (+100 ps to -124 ps), yet ``locked`` read 1.
+     - the lock rows are weaker than they read
+     - Both transistor runs start at the voltage where the transistor ring runs at
+       N x 50 MHz within 0.005 %, found by a search. The step run judges the count, the
+       correction in both directions and the model's envelope over 20 cycles.
+     - The ``loop`` bench at every corner (``locked`` and its parts).
+   * - L4
+     - With ``en`` high from t = 0 at tt the ring stayed latched (r0 = r4 = 1.71 V), and the
+       start-up deck began in the one state that the enable force breaks.
+     - the PLL can fail to start
+     - The ring starts from both latched states, with ``en`` high from t = 0 and after an
+       enable pulse. The logic restarts a ring that gives no feedback edge.
+     - The ``ring_start`` bench (four starts) at every corner and at the crossings; logic
+       bench cases for a stalled and a dead ring.
+   * - L5
+     - At ss the replica buffer left 10.5 mV between vrep and vctrl at 0.45 V and 10.4 mV
+       at 1.30 V, and the cascode drains carried 50 to 90 fF, about 20 to 40 ps of static
+       phase error away from mid.
+     - estimated 20 to 40 ps of static phase error
+     - Buffer and switch drains reworked until the pump's own static phase error holds at
+       0.55, 0.875 and 1.20 V.
+     - The ``pump`` bench at every corner (``pump_static_error``).
+   * - L6
+     - Pump mismatch was never simulated, estimated 10 to 17 ps at 3 sigma.
+     - in no figure
+     - A seeded mismatch run of the pump's static phase error.
+     - The ``pump`` bench with 20 samples (``pump_static_error_mismatch``).
+   * - L7
+     - The receiver, PFD, divider, pump, bias and comparator decks never ran in CI, since no
+       row used them. The divider deck skipped ratios 13 to 15 and the PFD deck loaded its
+       outputs with ideal 5 fF.
+     - block faults go unseen
+     - A project row for each block deck, real loads, every ratio from 8 to 31, and no
+       figure left over from an earlier analysis.
+     - The block benches at every corner.
+   * - L8
+     - Six wrong versions of the measurement code (period tolerance doubled, lock period from
+       the first cycles, mean of absolute errors, ``skip`` ignored, a full-period pairing
+       window, a 140 ps lock window) left every test passing, and the ``vco`` bench computed
+       overlap and step inline.
+     - a broken measure can pass
+     - Tests that fail on each, and benches that call the tested functions.
+     - ``tests/test_measure.py``, ``tests/test_waveform.py``.
+   * - L9
+     - Each ring node carried 5 fF of wire load where 15 to 30 fF is likely once drawn, with
+       7 % margin at the ss high end and 4 % at the ff low end.
+     - the range rows fail once drawn
+     - Wire loads from a floorplan of the cell and a band plan with 15 % margin at both ends.
+     - Belongs to the ring's layout work: the ``vco`` bench on the loaded schematic and
+       ``ring_high_end`` on the extracted ring.
+   * - L10
+     - Off band-bank plates float and swing below ground, where the switch's drain diode
+       conducts.
+     - band steps move with temperature and amplitude
+     - Off plates held near mid-supply (changed by C1). The holds are in the schematic now,
+       found when the loop bench's lock-voltage search failed on the drift they caused.
+     - The loop bench's lock-voltage search at every corner. The ``vco`` bench's prints of
+       off-unit capacitance and hold current at 105 C and 1.89 V belong to the ring's
+       layout work.
+
+Review of the changed plan
+--------------------------
+
+The plan's changes after the first loop were reviewed once more, from the specification and
+the plan, by hand calculation, a linear model of the loop at the measured corner values,
+and two DC checks of the kit's pfet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A minimum pfet holding an off plate at the supply keeps 45 to 98 % of the unit in
+       circuit at 600 MHz; a weaker hold lets the plate ride 0.8 V above the supply.
+     - breaks the range rows and the band steps
+     - Off plates held near mid-supply through at least three times the unit's reactance at
+       the lowest band frequency.
+     - The holds are in the schematic, with each off unit's capacitance and the hold's peak
+       current measured once at tt (the note on the bank plates). The ``vco`` bench's prints
+       of both belong to the ring's layout work.
+   * - C2
+     - With the ring 0.1 % fast at the start, cycles 11 to 20 of a start in lock average 35
+       to 62 ps with no pump offset.
+     - the static phase error row can read wrong by more than 40 ps
+     - Start from the settling run's final state at a lock voltage found within 0.005 %, and
+       accept the figure only when cycles 11 to 20 agree with cycles 1 to 10 within 2 ps.
+     - The ``loop`` bench (``spe_drift_ps``).
+   * - C3
+     - A step comparison run until the error falls below 2 % of the step takes 37 to 55
+       cycles, about 22 to 33 minutes of CPU.
+     - the loop bench misses CI's time aim
+     - Compare over the first 20 cycles after the step, which still rejects twice and half
+       the gain and passes 1.1 and 0.9 times.
+     - ``tests/test_measure.py`` (agreement at 2, 0.5 and 1.1 times the gain); the ``loop``
+       bench's ``step_error_pct``.
+   * - C4
+     - A binary bank with steps under 10 % can't give the bank ratio of 2.7 that 15 % margin
+       needs, and a 10 % step is wider than the narrow window.
+     - the margin or the search residual is lost
+     - The band code is decoded in the ring cell to 15 thermometer units of graded size,
+       about 6.8 % a step.
+     - Belongs to the ring's layout work: the ``vco`` bench's steps and search residual.
+   * - C5
+     - A ring that latches again after every restart is restarted forever, and a loop held
+       0.2 % slow reads ``locked`` about two thirds of the time.
+     - ``cal_fail`` never set, ``locked`` set while off frequency
+     - Lock also needs the four windows to sum to 512, a sticky bit keeps a loss, and after
+       three stall restarts the logic sets ``cal_fail`` with a stall cause.
+     - Logic bench cases for a dead ring and a loop held 0.2 % slow.

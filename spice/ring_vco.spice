@@ -44,7 +44,7 @@ xdummyn outn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xforcen outn force vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ring_stage
 
-.subckt ring_bank node bit3 bit2 bit1 bit0 vss
+.subckt ring_bank node bit3 bit2 bit1 bit0 hold3 hold2 hold1 hold0 vss
 
 * binary units of one 2 um plate, repeated because the kit ignores mult
 xunit0_1 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -68,8 +68,56 @@ xunit3_7 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit3_8 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* plate holds
+* an off plate follows about 90 % of the node, so it is held at mid-supply to keep it
+* inside the rails and its switch's drain diode off
+* legs of 26 kohm at the minimum width, the least capacitance per ohm, each short enough
+* at 800 MHz for the kit's lumped model
+* bits 0 and 1 at three times their reactance at 250 MHz (69 kohm a unit), since their
+* loss is set by the legs' own capacitance and more legs would not lower it
+xhold0_1 plate0 leg0_1 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold0_2 leg0_1 leg0_2 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold0_3 leg0_2 leg0_3 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold0_4 leg0_3 leg0_4 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold0_5 leg0_4 leg0_5 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold0_6 leg0_5 leg0_6 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold0_7 leg0_6 leg0_7 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold0_8 leg0_7 hold0 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold1_1 plate1 leg1_1 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold1_2 leg1_1 leg1_2 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold1_3 leg1_2 leg1_3 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold1_4 leg1_3 hold1 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+* bits 2 and 3 at six times, which halves their loss and settles in about 4 ns
+xhold2_1 plate2 leg2_1 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold2_2 leg2_1 leg2_2 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold2_3 leg2_2 leg2_3 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold2_4 leg2_3 hold2 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold3_1 plate3 leg3_1 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+xhold3_2 leg3_1 hold3 vss sky130_fd_pr__res_high_po w=0.35 l=25.2
+
 * fixed part of the node capacitance, sets the unit near 0.075 of it
 xfixed node vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+
+* wire
+* via stacks from the bottom plates, and the straps between legs
+cwire_plate0 plate0 vss 0.2f
+cwire_plate1 plate1 vss 0.2f
+cwire_plate2 plate2 vss 0.2f
+cwire_plate3 plate3 vss 0.2f
+cwire_leg0_1 leg0_1 vss 0.1f
+cwire_leg0_2 leg0_2 vss 0.1f
+cwire_leg0_3 leg0_3 vss 0.1f
+cwire_leg0_4 leg0_4 vss 0.1f
+cwire_leg0_5 leg0_5 vss 0.1f
+cwire_leg0_6 leg0_6 vss 0.1f
+cwire_leg0_7 leg0_7 vss 0.1f
+cwire_leg1_1 leg1_1 vss 0.1f
+cwire_leg1_2 leg1_2 vss 0.1f
+cwire_leg1_3 leg1_3 vss 0.1f
+cwire_leg2_1 leg2_1 vss 0.1f
+cwire_leg2_2 leg2_2 vss 0.1f
+cwire_leg2_3 leg2_3 vss 0.1f
+cwire_leg3_1 leg3_1 vss 0.1f
 .ends ring_bank
 
 .subckt ring_vco vtune band3 band2 band1 band0 ibias en r0 r1 r2 r3 r4 r5 r6 r7 vdd vss
@@ -174,15 +222,46 @@ xstage1 r0 r4 r5 r1 vbp vbn vdd vss vdd vdd vss ring_stage
 xstage2 r5 r1 r2 r6 vbp vbn vdd vss vss vdd vss ring_stage
 xstage3 r2 r6 r7 r3 vbp vbn vdd vss vss vdd vss ring_stage
 
+* hold lines, at mid-supply while a bit is off and grounded while it is on, so a selected
+* unit's hold carries no current
+* wide enough that the buffer, not the gates, sets how fast a line recharges
+xholdn0 mid band0 hold0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdp0 mid bandb0 hold0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdoff0 hold0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn1 mid band1 hold1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdp1 mid bandb1 hold1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdoff1 hold1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn2 mid band2 hold2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdp2 mid bandb2 hold2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdoff2 hold2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn3 mid band3 hold3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdp3 mid bandb3 hold3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdoff3 hold3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* mid-supply buffer
+* a class-AB follower pair, since a resistive divider of the same current would take tens of
+* nanoseconds to recharge the plates after a start or a band change
+* the string's resistors differ because the nfet diode's gate voltage exceeds the pfet's by
+* about 0.2 V, which leaves mid within 13 mV of vdd/2 at every corner
+* lvt, with the pfet bodies on their sources, so the string keeps about 1.9 uA at 1.71 V
+xmidtop vdd midgaten vss sky130_fd_pr__res_high_po w=0.35 l=140
+xmiddioden midgaten midgaten midref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmiddiodep midgatep midgatep midref midref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmidbottom midgatep vss vss sky130_fd_pr__res_high_po w=0.35 l=260
+* four times the diodes, 9 to 12 uA standing and 0.28 to 0.49 mS, so the 1.1 pF of off
+* units at band 15 settle in about 4 ns
+xmidup vdd midgaten mid vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmiddown vss midgatep mid mid sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
 * band banks
-xbank0 r0 bandb3 bandb2 bandb1 bandb0 vss ring_bank
-xbank1 r1 bandb3 bandb2 bandb1 bandb0 vss ring_bank
-xbank2 r2 bandb3 bandb2 bandb1 bandb0 vss ring_bank
-xbank3 r3 bandb3 bandb2 bandb1 bandb0 vss ring_bank
-xbank4 r4 bandb3 bandb2 bandb1 bandb0 vss ring_bank
-xbank5 r5 bandb3 bandb2 bandb1 bandb0 vss ring_bank
-xbank6 r6 bandb3 bandb2 bandb1 bandb0 vss ring_bank
-xbank7 r7 bandb3 bandb2 bandb1 bandb0 vss ring_bank
+xbank0 r0 bandb3 bandb2 bandb1 bandb0 hold3 hold2 hold1 hold0 vss ring_bank
+xbank1 r1 bandb3 bandb2 bandb1 bandb0 hold3 hold2 hold1 hold0 vss ring_bank
+xbank2 r2 bandb3 bandb2 bandb1 bandb0 hold3 hold2 hold1 hold0 vss ring_bank
+xbank3 r3 bandb3 bandb2 bandb1 bandb0 hold3 hold2 hold1 hold0 vss ring_bank
+xbank4 r4 bandb3 bandb2 bandb1 bandb0 hold3 hold2 hold1 hold0 vss ring_bank
+xbank5 r5 bandb3 bandb2 bandb1 bandb0 hold3 hold2 hold1 hold0 vss ring_bank
+xbank6 r6 bandb3 bandb2 bandb1 bandb0 hold3 hold2 hold1 hold0 vss ring_bank
+xbank7 r7 bandb3 bandb2 bandb1 bandb0 hold3 hold2 hold1 hold0 vss ring_bank
 
 * wire
 cwire_r0 r0 vss 5f
@@ -206,4 +285,12 @@ cwire_bandb1 bandb1 vss 10f
 cwire_bandb2 bandb2 vss 10f
 cwire_bandb3 bandb3 vss 10f
 cwire_en en vss 5f
+cwire_hold0 hold0 vss 10f
+cwire_hold1 hold1 vss 10f
+cwire_hold2 hold2 vss 10f
+cwire_hold3 hold3 vss 10f
+cwire_mid mid vss 5f
+cwire_midref midref vss 2f
+cwire_midgaten midgaten vss 2f
+cwire_midgatep midgatep vss 2f
 .ends ring_vco

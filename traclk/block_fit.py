@@ -1,14 +1,12 @@
 """Block simulations at one corner, through signoff's header and cell netlist, and the loop
 model's fit from them."""
 
-import os
-import re
 import resource
-from pathlib import Path
 
 import numpy as np
 
 from traclk import fit as fitting
+from traclk import kit
 from traclk import measure
 from traclk import model_loop
 from traclk.waveform import read_wrdata
@@ -19,23 +17,10 @@ CYCLES = 5
 SKIP = 2
 STEPS_PER_CYCLE = 50
 PUMP_CODES = (12, 16)
-CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class BlockFitError(RuntimeError):
     pass
-
-
-def kit_inverter():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIBRARY
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BlockFitError(f"cannot read the standard cell netlist: {error}") from None
-    match = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", text, re.M | re.S)
-    if not match:
-        raise BlockFitError(f"{path}: sky130_fd_sc_hd__inv_1 not found")
-    return match.group(0)
 
 
 def levels(prefix, value, width, vdd):
@@ -49,7 +34,7 @@ def simulate(env, name, circuit, control, inverter=True):
         f"traclk model fit: {name}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        *([kit_inverter()] if inverter else []),
+        *([kit.inverter(BlockFitError)] if inverter else []),
         *circuit,
         ".control",
         "set num_threads=1",

@@ -11,20 +11,19 @@ import math
 import numbers
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from traclk import isf
+from traclk import isf, kit
 from traclk.measure import crossings, frequency
 from traclk.waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ("receiver", "pfd", "charge_pump", "loop_filter", "ring_vco", "phase_buffers", "divider",
          "bias", "window_comparator")
 
@@ -290,19 +289,6 @@ def header_temperature(header, variables):
         raise NoiseError(f"temperature '{text}' is not a number") from None
 
 
-def kit_inverter():
-    """The kit's inv_1, copied at run time, since kit files are never committed."""
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIBRARY
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise NoiseError(f"cannot read the standard cell netlist: {error}") from None
-    match = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", text, re.M | re.S)
-    if not match:
-        raise NoiseError(f"{path}: sky130_fd_sc_hd__inv_1 not found")
-    return match.group(0)
-
-
 # ngspice only warns about some of these and runs on from a state the deck never asked for
 FAULTS = re.compile(r"^\s*(?:error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"(?:ic|nodeset) on non-existent node|no such vector|not available",
@@ -343,24 +329,34 @@ class Runner:
         return deck
 
     def run(self, deck, timeout=1800):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # the child is reaped by wait4, so its own CPU time is read while the model bench's
+        # ramps run beside the budget
+        log, errors = deck.with_suffix(".log"), deck.with_suffix(".stderr")
         try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True,
-                                    text=True, timeout=timeout)
+            with log.open("w") as handle, errors.open("w") as error_handle:
+                process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
+                                           stderr=error_handle)
+                timer = threading.Timer(timeout, process.kill)
+                timer.start()
+                try:
+                    _, status, usage = os.wait4(process.pid, 0)
+                finally:
+                    timer.cancel()
         except FileNotFoundError:
             raise NoiseError("ngspice is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise NoiseError(f"{deck.name}: ngspice ran past {timeout} s") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        returncode = os.waitstatus_to_exitcode(status)
+        if returncode < 0:
+            raise NoiseError(f"{deck.name}: ngspice ran past {timeout} s or was stopped ({returncode})")
+        seconds = usage.ru_utime + usage.ru_stime
         self.cpu += seconds
         group = deck.stem.split("_")[0]
         self.seconds[group] = self.seconds.get(group, 0.0) + seconds
-        output = result.stdout + result.stderr
-        deck.with_suffix(".log").write_text(output)
+        output = log.read_text(errors="replace") + errors.read_text(errors="replace")
+        errors.unlink()
+        log.write_text(output)
         fatal = [line.strip() for line in output.splitlines() if FAULTS.search(line)]
-        if result.returncode != 0 or fatal:
-            raise NoiseError(f"{deck.name}: ngspice failed ({result.returncode}): {' | '.join(fatal[:3])}; "
+        if returncode != 0 or fatal:
+            raise NoiseError(f"{deck.name}: ngspice failed ({returncode}): {' | '.join(fatal[:3])}; "
                              f"see {deck.with_suffix('.log')}")
         return output
 
@@ -380,7 +376,7 @@ def band_bits(band):
 def oscillator_lines(vdd, band, vtune):
     """Ring, buffers and bias with the loads of the loop, started with one edge in flight."""
     lines = [
-        kit_inverter(),
+        kit.inverter(NoiseError),
         f"vdd vdd 0 {vdd}",
         f"vbias_en bias_en 0 {vdd}",
         f"ven en 0 {vdd}",

@@ -9,6 +9,7 @@ PHASE_NOISE_CSV is the phase_noise.csv that the model bench writes in its run fo
 
 import csv
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -16,15 +17,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-LABELS = {
-    "ring": "ring devices",
-    "ring_bias": "ring V-to-I and bias",
-    "r1": "filter R1",
-    "r3": "filter R3",
-    "pump": "charge pump",
-    "receiver": "reference receiver",
-    "total": "total",
-}
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from traclk.noise import LABELS as SOURCE_LABELS  # noqa: E402
+
+LABELS = {**SOURCE_LABELS, "total": "total"}
 
 
 def read(path):

@@ -255,29 +255,30 @@ window of 128 reference cycles after the lock from before is lost.
 
 | Case | Checks | Result |
 |---|---|---|
-| `lock_n12_ss` | Search and lock at N = 12 on the ss ring | passed: band 12, vctrl 0.783 V, lock at 25.81 us |
-| `lock_n16_ss` | Search and lock at N = 16 on the ss ring | passed: band 15, vctrl 0.920 V, lock at 33.57 us |
+| `lock_n12_ss` | Search and lock at N = 12 on the ss ring | passed: band 12, vctrl 0.774 V, lock at 25.81 us |
+| `lock_n16_ss` | Search and lock at N = 16 on the ss ring | passed: band 15, vctrl 0.952 V, lock at 33.57 us |
 | `lock_n12_ff` | Search and lock at N = 12 on the ff ring | passed: band 0, vctrl 0.661 V, lock at 37.45 us |
 | `lock_n16_ff` | Search and lock at N = 16 on the ff ring | passed: band 4, vctrl 0.878 V, lock at 25.81 us |
-| `cal_fail` | N = 16 on the ss ring detuned -11.94 %, so band 15 at the upper drift tap runs 5 % slow: `cal_fail` with cause 1, `locked` never set | passed: band 15, `cal_fail` at 23.33 us |
-| `fastest_band` | N = 16 on the ss ring detuned +3.93 %, so that band 15 locks at mid vctrl and band 14 reads above the narrow window | passed: band 15, vctrl 0.831 V, lock at 33.57 us |
+| `cal_fail` | N = 16 on the ss ring detuned -10.68 %, so band 15 at the upper drift tap runs 5 % slow: `cal_fail` with cause 1, `locked` never set | passed: band 15, `cal_fail` at 23.33 us |
+| `fastest_band` | N = 16 on the ss ring detuned +5.15 %, so that band 15 locks at mid vctrl and band 14 reads above the narrow window | passed: band 15, vctrl 0.831 V, lock at 33.57 us |
 | `frequency_error` | ff ring, N = 16, locked, `ICP` written to 0 at 24 us and detune stepped to +0.5 % at 25 us: `locked` cleared, never set again, sticky lock-lost bit set | passed: lost after 2.64 windows, feedback 0.499 % fast |
 | `reference_stop` | ss ring, N = 16, locked, reference stopped at 24 us: `ref_lost` after 64 to 68 feedback edges, `locked` cleared while stopped | passed: `ref_lost` after 67 edges |
 | `aligned` | ss ring, N = 12, feedback on the logic's reference edge: lock held | passed: offset 0.006 ns, lock at 18.05 us |
 | `fb_late_1ns` | The same with the feedback 1 ns late | passed: offset 1.006 ns, lock at 18.05 us |
 | `fb_early_1ns` | The same with the feedback 1 ns early | passed: offset -0.994 ns, lock at 18.05 us |
-| `stall_restart` | ss ring, N = 12, ring held off until the first `ring_en` pulse: one restart counted in `STATE`, then search and lock | passed: one restart, band 12, lock at 26.21 us |
+| `stall_restart` | ss ring, N = 12, ring held off until the first `ring_en` pulse: one restart counted in `STATE`, then search and lock | passed: one restart, band 12, vctrl 0.774 V, lock at 26.21 us |
 | `dead_ring` | ss ring, N = 12, ring never enabled: three `ring_en` pulses, then `cal_fail` with cause 2 and no further pulse | passed: `cal_fail` at 5.43 us |
 | `slow_end` | ss ring, band 15 by hand, N = 16, top of the range 0.2 % below the target: lock from before lost, then `locked` never set for more than a window | passed: 0.43 % slow, lost 3.21 us after the move, then never set |
 | `slow_end_edge` | The same with the top 0.05 % below the target | passed: 0.25 % slow, lost 5.77 us after the move, then never set |
-| `drift_ramp` | ff ring, N = 16, `relock` set, search and lock at -40 C, detune ramped to -6.66 % and then the temperature to 105 C over 40 us, carrying vctrl past the upper drift tap: `drift_hi` raised during the ramp, lock and band kept | passed: band 4, flag 38.07 us into the ramp, vctrl up to 1.301 V |
+| `drift_ramp` | ff ring, N = 16, `relock` set, search and lock at -40 C, detune ramped to -6.55 % and then the temperature to 105 C over 40 us, carrying vctrl past the upper drift tap: `drift_hi` raised during the ramp, lock and band kept | passed: band 4, flag 38.09 us into the ramp, vctrl up to 1.301 V |
 | `ndiv_refused` | `NDIV` written 12, then 17 and 11: reads back 12, ratio output 12 throughout | passed |
 | `manual_band_restart` | ss ring, N = 12, band 12 by hand, ring held off until the first `ring_en` pulse: band output 12 throughout, one restart, lock | passed: lock at 18.45 us |
 
 The last two cases share one run. The results are from
-`signoff sim signoff/traclk.toml logic --corner tt -j 1`, on the model fitted to the schematic
-cells, with the fits of `tests/cases/` of this commit. The bench runs three cases at a time,
-each ngspice on one thread, and took 5 min 2 s of wall time and 11 min of CPU.
+`signoff sim signoff/traclk.toml logic --corner tt` (run G of the README), on the model fitted
+to the schematic cells with the bank plates held, with the fits of `tests/cases/` of this
+commit, which run M made. The bench runs three cases at a time, each ngspice on one thread,
+and took 6 min 24 s of wall time and 17 min of CPU beside other runs.
 
 ## Temperature ramp
 
@@ -292,24 +293,24 @@ frequency change from -40 to 105 C at the locked band and the vtune at lock.
 
 | Corner | N | From | Band | vctrl over the ramp (V) | Fitted drift | Held |
 |---|---|---|---|---|---|---|
-| ss | 12 | -40 C | 12 | 0.770 to 0.792 | 0.43 % | 1 |
-| ss | 12 | 105 C | 12 | 0.771 to 0.792 | 0.45 % | 1 |
-| ss | 16 | -40 C | 15 | 0.888 to 0.921 | -0.91 % | 1 |
-| ss | 16 | 105 C | 15 | 0.889 to 0.920 | -0.98 % | 1 |
-| ff | 12 | -40 C | 0 | 0.660 to 0.729 | -3.70 % | 1 |
+| ss | 12 | -40 C | 12 | 0.762 to 0.783 | 0.42 % | 1 |
+| ss | 12 | 105 C | 12 | 0.761 to 0.783 | 0.44 % | 1 |
+| ss | 16 | -40 C | 15 | 0.919 to 0.953 | -0.86 % | 1 |
+| ss | 16 | 105 C | 15 | 0.920 to 0.952 | -0.95 % | 1 |
+| ff | 12 | -40 C | 0 | 0.660 to 0.728 | -3.70 % | 1 |
 | ff | 12 | 105 C | 0 | 0.660 to 0.729 | -4.76 % | 1 |
-| ff | 16 | -40 C | 4 | 0.877 to 1.065 | -7.03 % | 1 |
-| ff | 16 | 105 C | 6 | 0.750 to 0.869 | -7.17 % | 1 |
-| tt | 12 | -40 C | 6 | 0.848 to 0.891 | -1.95 % | 1 |
-| tt | 12 | 105 C | 6 | 0.848 to 0.891 | -2.27 % | 1 |
-| tt | 16 | -40 C | 11 | 0.898 to 0.973 | -3.13 % | 1 |
-| tt | 16 | 105 C | 12 | 0.791 to 0.844 | -2.91 % | 1 |
+| ff | 16 | -40 C | 4 | 0.876 to 1.067 | -7.06 % | 1 |
+| ff | 16 | 105 C | 6 | 0.752 to 0.873 | -7.24 % | 1 |
+| tt | 12 | -40 C | 6 | 0.854 to 0.899 | -2.00 % | 1 |
+| tt | 12 | 105 C | 6 | 0.854 to 0.898 | -2.33 % | 1 |
+| tt | 16 | -40 C | 11 | 0.904 to 0.983 | -3.16 % | 1 |
+| tt | 16 | 105 C | 12 | 0.780 to 0.830 | -2.81 % | 1 |
 
-The rows are from `signoff sim signoff/traclk.toml model --corner CORNER -j 1`, on the model
-fitted to the schematic cells. The ss run took 11 min 4 s and the tt run 11 min 26 s, both
-with `ramp_held` = 1 and least margins to the control range of 0.314 and 0.327 V. The ff run printed
-`ramp_held = 1` with a least margin of 0.188 V but then exited with an error in the jitter
-budget (a noise source of the ring reads -nan), so signoff recorded no ff figures from it.
+The rows are from `signoff sim signoff/traclk.toml model --corner tt,ss,ff -j 3` (run M of the
+README), on the model fitted to the schematic cells with the bank plates held. The three
+corners ran side by side with the loop bench, under a load of 7 to 14, and took 22 to 27
+minutes each. The least margins to the control range were 0.318, 0.282 and 0.188 V at tt,
+ss and ff.
 
 ## Fault check
 

@@ -64,7 +64,7 @@ Frequencies are taken at ck0 over five cycles after two, at 50 steps a cycle. Th
 
 ## Temperature ramp
 
-`ramp_held` is 1 only if the loop, calibrated at one temperature end and ramped to the other over 100 us, keeps lock with no band change and keeps vctrl inside the pump's compliance range of 0.45 to 1.30 V (scaled with vdd/1.8) throughout. The ramp runs at N = 12 and at N = 16, both ways. Until the control logic's wrapper is in the loop, the band is the one its search would reach at the start temperature (`traclk.fit.search_band`), held by sources. The loop starts at vmid and locks for 6 us before the ramp. Lock is held when every reference edge has a feedback edge within a quarter period, and the loop must be locked (every error within 100 ps and every period within 0.1 % for 20 cycles) when the ramp begins. The pump and filter keep their corner values over the ramp, so only the ring's temperature term acts. The bench prints the worst vctrl margin, each run's vctrl range, and the fitted drift at band 8 and vcenter beside `ramp_held`.
+`ramp_held` is 1 only if the loop, calibrated and locked by the control logic at one temperature end and ramped to the other over 100 us, keeps `locked` set with no band change and keeps vctrl inside the pump's compliance range of 0.45 to 1.30 V (scaled with vdd/1.8) from the start of the ramp. The ramp runs at N = 12 and at N = 16, both ways, with the RTL in the loop by d_cosim (`traclk.model_loop.ramp`). The pump and filter keep their corner values over the ramp, so only the ring's temperature term acts. The bench prints the worst vctrl margin and the fitted drift beside `ramp_held`. The runs and their figures are in `control_logic.md`, section Temperature ramp.
 
 ## Figures
 
@@ -79,5 +79,6 @@ Frequencies are taken at ck0 over five cycles after two, at 50 steps a cycle. Th
 | `ring_fit_error_pct`, `filter_fit_error_pct` | Largest error of the ring fit over its points, and of the filter impedance over 300 kHz to 30 MHz |
 | `step_first_error_ps`, `step_error_10_ps`, `step_last_error_ps` | Model step response at N = 16 from a 1 ns late start |
 | `loop_product` | Mean unit current x R1 x fractional gain at band 8 and vcenter |
+| `jitter_ps` | Jitter estimate at 800 MHz from 10 kHz to 25 MHz at the fitted loop, from `.noise` and the ring's impulse sensitivity (`traclk.noise.budget`, method in `notes/noise-budget.md`), with one `jitter_estimate_SOURCE_ps` a source |
 
-`jitter_ps` is not printed yet, as the noise budget is not part of the bench.
+

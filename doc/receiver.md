@@ -41,7 +41,7 @@ The rising edge is made by M2 charging amp, so its timing follows the pmos curre
 
 ## Performance
 
-Schematic figures from `benches/blocks/receiver.sp`, with the input through 50 ohm and 1 pF per side and the output loaded by 50 fF and three inverters. The tt, ss and ff rows were run with `signoff sim` (the supply rows with `--at vdd`), and the two crossings with the same deck under corner headers edited for temperature and supply. The common-mode step figure is the larger of the edge shifts at 1.0 V and at 0.8 V common mode. The slope is the change of delay between 0.88 and 0.92 V common mode, which sets the jitter for a slow common-mode tone.
+Schematic figures from `benches/blocks/receiver.sp`, with the input through 50 ohm and 1 pF per side. The table was made when the deck loaded the output with 50 fF and three inverters. The deck now loads it as in the PLL, with the PFD's reference input, a window comparator's clock, the logic's clock root (`sky130_fd_sc_hd__clkbuf_1`) and 50 fF of route, and `signoff sim signoff/traclk.toml receiver --corner tt,ss,ff -j 1` with that load gave a duty cycle of 49.62, 49.27 and 49.89 %, a delay of 697, 923 and 497 ps and 306, 218 and 451 uW at tt, ss and ff, within 3 ps and 1 uW of the table's rows. The tt, ss and ff rows were run with `signoff sim` (the supply rows with `--at vdd`), and the two crossings with the same deck under corner headers edited for temperature and supply. The common-mode step figure is the larger of the edge shifts at 1.0 V and at 0.8 V common mode. The slope is the change of delay between 0.88 and 0.92 V common mode, which sets the jitter for a slow common-mode tone.
 
 | Corner | Duty (%) | Delay (ps) | Rise 10 to 90 % (ps) | Power (uW) | Step shift, 100 mV (ps) | Slope (ps/mV) |
 |---|---|---|---|---|---|---|

@@ -30,7 +30,24 @@ Not included: the divider, the PFD's own devices, the phase buffers after the ri
 
 `budget(Loop(...), band=..., vtune=...)` runs the decks under `$SIGNOFF_DIR/noise` and returns the total and each source's part in ps rms. The model bench calls it with its fitted pump current, Kvco, filter values, N and delay. For a run outside signoff, `python3 -m traclk.noise --folder DIR` writes a tt header and the cells into DIR and uses the architecture's nominal loop values, which options can replace.
 
-## Results at tt
+## Results with the fitted loop
+
+The model bench runs the budget at every corner with its own fit of the pump current, Kvco and filter at N = 16, at the band and vtune that its linear loop finds for 800 MHz (run M of the README, `signoff sim signoff/traclk.toml model --corner tt,ss,ff -j 3`, schematic with the reworked V-to-I and the held bank plates). The specification judges jitter at tt.
+
+| Source, ps rms | tt | ss | ff |
+|---|---|---|---|
+| Ring devices | 1.58 | 2.02 | 1.36 |
+| Ring V-to-I and bias | 2.49 | 2.70 | 2.41 |
+| Filter R1 | 1.30 | 1.44 | 1.17 |
+| Filter R3 | 1.01 | 1.11 | 0.91 |
+| Charge pump | 0.66 | 0.76 | 0.59 |
+| Reference receiver | 0.29 | 0.29 | 0.29 |
+| Total | 3.45 | 3.91 | 3.21 |
+| Lock point | band 11, vtune 0.928 V | band 15, vtune 0.952 V | band 4, vtune 0.878 V |
+
+The ring devices and the V-to-I together now sit near the plan's 3.5 ps for the ring. The ISF's rms and dc values were 0.405 and 0.055 at tt. The first estimate, below, was made before the V-to-I rework, with the nominal loop.
+
+## First results at tt
 
 Command `python3 -m traclk.noise --folder /tmp/runs/noise/full5 --band 12 --vtune 0.8243`, schematic, tt, with the nominal loop (26.7 uA, 376 MHz/V, 18 kohm, 20 pF, 0.3 pF, 10 kohm, 0.2 pF, N = 16, 10 ns). A run with the band search found the same band and vtune and the same parts.
 
@@ -61,4 +78,4 @@ The total misses the specification's 10 ps by four times, and the ring's V-to-I 
 
 ## Run time
 
-With band and vtune given the decks take 99 s of ngspice CPU at tt, of which the ISF transient takes 68 s and the three ring runs 19 s. The band and vtune search adds about 50 s. ss and ff have not been run.
+With band and vtune given the decks took 99 s of ngspice CPU at tt on the first ring, of which the ISF transient took 68 s and the three ring runs 19 s. On the reworked ring with the plate holds, run M's budget took 280, 272 and 281 s of ngspice CPU at tt, ss and ff, most of it in the ISF transient.

@@ -14,4 +14,4 @@ Taken alone, the white part gives 19 ps and the flicker part 37 ps.
 
 ## Fix
 
-Not fixed yet, so the jitter row stays unmet. To meet the ring's 3.5 ps share, the noise power of the V-to-I and bias must fall about 150 times, white and flicker alike, to about 50 nV/rtHz at 1 MHz referred to vtune. Flicker power falls with the gate area of `xvbndiode`, `xvbnmirror`, `xvbpdiode` and `xibiasdiode`, and white power with more current in the reference branches (a smaller mirror ratio) or res_high_po degeneration of the mirrors. A low-pass on `vbn` and `vbp` cannot help, since its corner must stay well above the loop's 2.4 MHz.
+Fixed by the rework of the V-to-I and the starving-gate bias in `ring_vco-vtoi-noise.md`: the same source now gives 2.46 ps of a 3.42 ps total with the nominal loop at tt, and the model bench's estimate with the loop fitted at tt is in the README. The reasoning that led to that rework follows. To meet the ring's 3.5 ps share, the noise power of the V-to-I and bias must fall about 150 times, white and flicker alike, to about 50 nV/rtHz at 1 MHz referred to vtune. Flicker power falls with the gate area of `xvbndiode`, `xvbnmirror`, `xvbpdiode` and `xibiasdiode`, and white power with more current in the reference branches (a smaller mirror ratio) or res_high_po degeneration of the mirrors. A low-pass on `vbn` and `vbp` cannot help, since its corner must stay well above the loop's 2.4 MHz.

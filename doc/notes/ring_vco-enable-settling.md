@@ -10,4 +10,4 @@ While `en` is low, the starving gates of stage 0 are disconnected from `vbn` and
 
 ## Fix
 
-The vco bench ties `en` high and starts each run from an initial condition with one edge in flight (`.ic` on the eight ring nodes), so the bias lines start at their operating point. It skips three cycles and averages over five. The step is seen only once after enable in the loop and does not affect lock. The start-up deck still releases `en` from the latched state and counts ten edges of `r0`.
+The vco bench ties `en` high and starts each run from an initial condition with one edge in flight (`.ic` on the eight ring nodes), so the bias lines start at their operating point. It skips three cycles and averages over five. The step is seen only once after enable in the loop and does not affect lock. The start-up deck (`ring_start`) starts the ring from both latched states, with `en` high from power-up and after an enable pulse, and counts ten edges of `r0` in each of the four starts.
