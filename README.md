@@ -28,29 +28,77 @@ and its loss, restarts a stalled ring and watches the drift taps.
 
 ## Results
 
-Every figure is from the schematics with estimated wire loads, or from the loop model fitted
-to them. No layout is extracted yet. The limits are the specification's, and project rows
-say so. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. With the
-parts of the table at the end of this section not built, `make check` ends in SIGNOFF OPEN
-at best.
+Every figure is from the schematics with estimated wire loads (schematic), or from the loop
+model fitted to them (model). No layout is extracted yet. Only a `signoff run` whose last
+line reads SIGNOFF PASS is signed off; run S ended in SIGNOFF FAIL only because the three
+lock rows, newly missed, were not yet on the pending list, which now holds them, so
+`make check` ends in SIGNOFF OPEN. Rows marked (project) are the project's own; the others
+are the specification's.
 
-The figures of each row at each corner are in the report of run S (`build/signoff/traclk/report.json`).
+| Row | Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| `vco_low_end` | `vco.fmin_mhz` | at most 600 MHz | 385.3 | 279.3 | 560.2 | schematic |
+| `vco_high_end` | `vco.fmax_mhz` | at least 800 MHz | 1143.2 | 850.8 | 1626.1 | schematic |
+| `band_overlap` | `vco.overlap_pct` | at least 15 % | 80.4 | 75.0 | 84.8 | schematic |
+| `lock_typical`, `lock_corners` | `loop.locked` | 1 | 0 | 0 | 0 | schematic, missed |
+| `static_phase_error` | `loop.phase_error_ps` | at most 40 ps | not accepted (10.8) | not accepted (3.6) | not accepted (1.4) | schematic, missed |
+| `power` | `loop.power_mw` | at most 20 mW, tt | 6.87 | 5.57 | 8.85 | schematic |
+| `model_agreement` | `loop.step_error_pct` | at most 20 % | 15.4 | 16.1 | 14.5 | schematic and model |
+| `bandwidth_low` | `model.bw_min_mhz` | at least 1.5 MHz | 2.36 | 2.13 | 3.57 | model |
+| `bandwidth_high` | `model.bw_max_mhz` | at most 4 MHz | 2.87 | 2.58 | 3.94 | model |
+| `phase_margin` | `model.pm_min_deg` | at least 50 deg | 61.3 | 63.1 | 58.5 | model |
+| `jitter` | `model.jitter_ps`, an estimate from `.noise` and the ISF | at most 10 ps, tt | 3.45 | 3.91 | 3.21 | model and schematic |
+| `temperature_ramp` | `model.ramp_held` | 1 | 1 | 1 | 1 | model, logic in the loop |
+| `reference_spur` (stretch) | `pump.spur_dbc` | at most -40 dBc | -74.2 | -72.0 | -74.1 | schematic |
+| `logic_reset` | `logic.unknown_outputs` | 0 | 0 | | | Icarus |
+| `logic_failures`, `logic_cases` | `logic.failures`, `logic.cases` | 0, at least 6 | 0 of 18 | | | RTL around the model |
+| `pump_static_error` (project) | `pump.phase_error_ps` | at most 40 ps | 4.7 | 11.0 | 3.6 | schematic |
+| `pump_static_error_mismatch` (project) | the same, 20 samples | at most 40 ps, each | 5.2 to 30.1 | | | schematic |
+| `receiver_duty` (project) | `receiver.duty_pct` | 45 to 55 % | 49.6 | 49.3 | 49.9 | schematic |
+| `pfd_reset_short`, `pfd_reset_long` (project) | `pfd.reset_min_ps`, `reset_max_ps` | 150 to 250 ps | 187.4, 188.2 | 244.9, 245.8 | 154.8, 155.4 | schematic |
+| `pfd_gain` (project) | `pfd.gain_ok` | 1 | 1 | 1 | 1 | schematic |
+| `divider_ratios` (project) | `divider.wrong_ratios`, ratios 8 to 31 | 0 | 0 | 0 | 0 | schematic |
+| `pump_current_match` (project) | `charge_pump.mismatch_pct` | at most 3 % | 1.08 | 1.29 | 1.12 | schematic |
+| `pump_unit_current` (project) | `charge_pump.unit_ua` | 1.2 to 2.3 uA | 1.66 | 1.34 | 2.08 | schematic |
+| `bias_start` (project) | `bias.start_ns` | at most 640 ns | 286 | 329 | 241 | schematic |
+| `bias_start_temperature` (project) | the same at -40 and 105 C, 1.71 and 1.89 V | at most 640 ns | 243 to 356 | 308 to 467 | 190 to 268 | schematic |
+| `comparator_thresholds` (project) | `window_comparator.threshold_error_mv` | at most 3 mV | 0.89 | 0.92 | 0.92 | schematic |
+| `ring_start_up` (project) | `ring_start.start_ok`, four starts | 1 | 1 (15.8 ns) | 1 (21.1 ns) | 1 (14.0 ns) | schematic |
 
-The runs, all on 2026-12-21 with the sources of this commit, each corner's ngspice on one
-thread and the corners side by side with other runs on 8 cores:
+Other figures of run S: the largest and smallest band step at 0.875 V are 7.34 and 3.11 %
+at tt, 8.15 and 3.30 % at ss and 6.55 and 2.94 % at ff, against 3.7 to 7.5 % in the plan.
+Band 8 at 0.875 V runs at 670.8, 495.2 and 953.0 MHz, a fast-cold over slow-hot ratio of
+1.92 against 1.8 in the plan. The ring takes 4.14, 3.17 and 5.42 mW and the buffers 1.63,
+1.49 and 1.77 mW. The loop product (unit pump current x R1 x fractional gain) is 0.0148,
+0.0124 and 0.0176, within 18 % of its mean. The jitter estimate at tt by source is 1.58 ps
+for the ring devices, 2.49 ps for the ring's V-to-I and bias, 1.30 ps for R1, 1.01 ps for
+R3, 0.66 ps for the pump and 0.29 ps for the receiver (`doc/phase_noise.png`). The thinnest
+margins are the ff bandwidth (3.94 against 4 MHz) and the PFD's reset window (154.8 ps at
+ff against 150 ps, 245.8 ps at ss against 250 ps).
 
-| Run | Command | Folder |
+The runs:
+
+| Run | What | When |
 |---|---|---|
-| L | `signoff sim signoff/traclk.toml loop --corner tt,ss,ff -j 3` | `/tmp/runs/s10/loop2` |
-| M | `signoff sim signoff/traclk.toml model --corner tt,ss,ff -j 3` | `/tmp/runs/s10/model` |
-| G | `signoff sim signoff/traclk.toml logic --corner tt` | `/tmp/runs/s10/logic` |
-| B | `signoff sim signoff/traclk.toml BENCH --corner tt,ss,ff -j 1` for each block bench, `vco` and `ring_start` | `/tmp/runs/s10/BENCH` |
-| F | `make loop-full CORNER=tt`, the whole transistor loop at N = 16 for 2 us, on 2026-12-20 | not rerun on these cells |
+| S | `bash .ci/run` (`make check`) on a clean clone of commit e52d7ee, whose sources differ from this commit's only in the vco bench's time-out and the pending list; every table figure above | 2026-12-21, 74 min on 8 cores |
+| M | `signoff sim signoff/traclk.toml model --corner tt,ss,ff -j 3`, the same figures as run S, and the ramp table of `doc/control_logic.md` | 2026-12-21 |
+| G | `signoff sim signoff/traclk.toml logic --corner tt`, the case table of `doc/control_logic.md` | 2026-12-21 |
+| F | `make loop-full CORNER=tt`, the whole transistor loop at N = 16 for 2 us | 2026-12-20, first cells |
 
 Run F was made on the first cells, before the V-to-I rework, the pump rework and the plate
 holds. It locked with 20.4 ps of static phase error and 6.40 mW, and its phase error is
 plotted in `doc/lock_transient.png` (made by `doc/plots/lock_transient.py` from the run's
 `edges.txt`). It is kept as a record of the method and has not been repeated on these cells.
+
+The lock rows are missed in run S for two reasons, found by reading the runs' edge files.
+The step run's error lags the model's by up to 16 ps beyond the 100 ps margin at cycles 3 to
+5 (6 ps at ff), because the model takes the pump gain from the pump's dc current while
+through the PFD the pump delivers 16 to 17 % less charge for each picosecond of offset. The
+static phase error run starts from the settling run's state and within 10 cycles moves by
+13 ps at tt to its own equilibrium, where cycles 11 to 20 hold within 0.5 ps (+10.8 ps), so
+the first ten cycles differ from the last ten by 5.25 ps against the 2 ps allowed. Every
+other part of lock held at every corner. These rows were met under the first loop's method,
+which the review of the first loop found unsound, and stand in `signoff/pending`.
 
 ### Not met or not built
 
@@ -148,7 +196,23 @@ static phase error run locked, and the step run passed.
 
 ## Run time
 
-The loop bench's `minutes` is 100 and the model bench's 45.
+Wall and CPU times of run S, where every bench ran beside the others on 8 cores, so the
+benches that start their own parallel runs loaded the machine to 10 to 18 threads at first:
+
+| Bench | tt | ss | ff | Limit (`minutes`) |
+|---|---|---|---|---|
+| `loop`, wall | 69 min | 69 min | 72 min | 100 |
+| `loop`, CPU of prelim, search, settling, step and static phase error runs | 302, 400, 1430, 1215, 1114 s | 242, 1202, 1468, 1110, 1090 s | 370, 852, 1448, 1249, 1156 s | |
+| `model`, wall | 25 min | 24 min | 32 min | 45 |
+| `vco`, wall | 15 min | 14 min | 26 min | 45 |
+| `pump`, wall a run | 9 min | 8 min | 14 min | 30 |
+| `logic`, wall | 9 min | | | 30 |
+| block decks, wall | 2 to 6 min | 2 to 5 min | 2 to 6 min | 30 |
+
+The loop bench's critical path is the settling run followed by the static phase error run,
+about 2,500 s of CPU, which grew by about 40 % under the load of run S. Run S took 74 minutes
+in all, over the specification's aim of 30. The transistor runs cost about 2.8 s of CPU a
+nanosecond at 50 points a nanosecond under that load.
 
 ## How the loop was closed
 
