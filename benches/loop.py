@@ -5,7 +5,6 @@ import argparse
 import importlib.util
 import json
 import os
-import subprocess
 import sys
 import threading
 import time
@@ -17,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from traclk import kit, measure  # noqa: E402
+from traclk import kit, measure, ngspice  # noqa: E402
 from traclk.waveform import SimulationError, check_log, read_raw, read_wrdata  # noqa: E402
 
 REFERENCE_HZ = 50e6
@@ -261,24 +260,16 @@ def run(deck, timeout):
     """Runs ngspice on a deck and returns the CPU seconds that it took."""
     log = deck.with_suffix(".log")
     with log.open("w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        timer = threading.Timer(timeout, process.kill)
-        timer.start()
-        # wait4 gives this child's own CPU time, which the parallel runs would mix up otherwise
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        timer.cancel()
-    if process.returncode < 0:
-        raise BenchError(f"{deck.name}: ngspice stopped by signal {-process.returncode} "
+        returncode, seconds = ngspice.run(deck, handle, timeout=timeout)
+    if returncode < 0:
+        raise BenchError(f"{deck.name}: ngspice stopped by signal {-returncode} "
                          f"(time-out {timeout} s); see {log}")
     try:
         check_log(log.read_text(errors="replace"), deck.name)
     except SimulationError as fault:
         raise BenchError(f"{fault}; see {log}") from None
-    if process.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice failed ({process.returncode}); see {log}")
-    seconds = usage.ru_utime + usage.ru_stime
+    if returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice failed ({returncode}); see {log}")
     with CPU_LOCK:
         CPU["seconds"] += seconds
     return seconds

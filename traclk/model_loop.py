@@ -1,16 +1,14 @@
 """Runs of the loop model: the linearised .ac deck, the phase-step response, the loop under the control
 logic by d_cosim, and the temperature ramp with the logic in the loop."""
 
-import os
 import re
 import subprocess
-import threading
 from pathlib import Path
 
 import numpy as np
 
 from traclk import fit as fitting
-from traclk import measure
+from traclk import measure, ngspice
 from traclk.waveform import WaveformError, read_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,26 +53,17 @@ def run(deck, timeout=1800):
     """Runs ngspice on a deck and returns its output and the CPU seconds it took."""
     log = deck.with_suffix(".log")
 
-    # the child is reaped by wait4, so its own CPU time is read even while other runs go on in parallel
     with log.open("w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        timer = threading.Timer(timeout, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-        process.returncode = os.waitstatus_to_exitcode(status)
+        returncode, seconds = ngspice.run(deck, handle, timeout=timeout)
     output = log.read_text(errors="replace")
-    if process.returncode < 0:
-        raise ModelError(f"{deck.name}: ngspice ran past {timeout} s or was stopped ({process.returncode})")
+    if returncode < 0:
+        raise ModelError(f"{deck.name}: ngspice ran past {timeout} s or was stopped ({returncode})")
     fatal = [line for line in output.splitlines()
              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if process.returncode != 0 or fatal:
-        raise ModelError(f"{deck.name}: ngspice failed ({process.returncode}): {' | '.join(fatal[:3])}; "
+    if returncode != 0 or fatal:
+        raise ModelError(f"{deck.name}: ngspice failed ({returncode}): {' | '.join(fatal[:3])}; "
                          f"see {log}")
-    return output, usage.ru_utime + usage.ru_stime
+    return output, seconds
 
 
 def model_card(fit, phase0=0.0):

@@ -11,15 +11,13 @@ import math
 import numbers
 import os
 import re
-import subprocess
 import sys
-import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from traclk import isf, kit
+from traclk import isf, kit, ngspice
 from traclk.measure import crossings, frequency
 from traclk.waveform import WaveformError, read_wrdata
 
@@ -329,25 +327,15 @@ class Runner:
         return deck
 
     def run(self, deck, timeout=1800):
-        # the child is reaped by wait4, so its own CPU time is read while the model bench's
-        # ramps run beside the budget
+        # the child's own CPU time, since the model bench's ramps run beside the budget
         log, errors = deck.with_suffix(".log"), deck.with_suffix(".stderr")
-        try:
-            with log.open("w") as handle, errors.open("w") as error_handle:
-                process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
-                                           stderr=error_handle)
-                timer = threading.Timer(timeout, process.kill)
-                timer.start()
-                try:
-                    _, status, usage = os.wait4(process.pid, 0)
-                finally:
-                    timer.cancel()
-        except FileNotFoundError:
-            raise NoiseError("ngspice is not installed") from None
-        returncode = os.waitstatus_to_exitcode(status)
+        with log.open("w") as handle, errors.open("w") as error_handle:
+            try:
+                returncode, seconds = ngspice.run(deck, handle, error_handle, timeout)
+            except FileNotFoundError:
+                raise NoiseError("ngspice is not installed") from None
         if returncode < 0:
             raise NoiseError(f"{deck.name}: ngspice ran past {timeout} s or was stopped ({returncode})")
-        seconds = usage.ru_utime + usage.ru_stime
         self.cpu += seconds
         group = deck.stem.split("_")[0]
         self.seconds[group] = self.seconds.get(group, 0.0) + seconds
@@ -1104,12 +1092,12 @@ CORNER_HEADER = """* {corner} at {vdd} V, {temp} C, written by traclk.noise
 
 def write_typical_corner(folder):
     """A tt header and the cells in one netlist, as signoff gives them to a command bench."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    if not kit.is_dir():
-        raise NoiseError(f"{kit} is missing")
+    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    if not combined.is_dir():
+        raise NoiseError(f"{combined} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(CORNER_HEADER.format(corner="tt", vdd=1.8, temp=27, kit=kit, process="tt",
+    header.write_text(CORNER_HEADER.format(corner="tt", vdd=1.8, temp=27, kit=combined, process="tt",
                                            passives="nom", rescap="typical"))
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS))

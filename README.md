@@ -80,7 +80,8 @@ The runs:
 
 | Run | What | When |
 |---|---|---|
-| S | `bash .ci/run` (`make check`) on a clean clone of commit e52d7ee, whose sources differ from this commit's only in the vco bench's time-out and the pending list; every table figure above | 2026-12-21, 74 min on 8 cores |
+| S | `bash .ci/run` (`make check`) on a clean clone of commit e52d7ee; every table figure above | 2026-12-21, 74 min on 8 cores |
+| C | `bash .ci/run` on a clean clone of commit 563ee92, which adds the vco bench's longer time-out and the lock rows on the pending list: SIGNOFF OPEN, exit 0, the same figures as run S. Later commits change documents and fold the three copies of the ngspice runner into `traclk/ngspice.py`, checked by the tests and a run of each caller on a small deck, not by another CI run | 2026-12-21, 64 min on 8 cores |
 | M | `signoff sim signoff/traclk.toml model --corner tt,ss,ff -j 3`, the same figures as run S, and the ramp table of `doc/control_logic.md` | 2026-12-21 |
 | G | `signoff sim signoff/traclk.toml logic --corner tt`, the case table of `doc/control_logic.md` | 2026-12-21 |
 | F | `make loop-full CORNER=tt`, the whole transistor loop at N = 16 for 2 us | 2026-12-20, first cells |
