@@ -204,3 +204,38 @@ def test_comparator_missing_edge_fails(tmp_path):
     figures = run_deck(tmp_path, "window_comparator", case("window_comparator_deck_outputs.spice"),
                        {"narrow_lo": 2})
     assert figures["threshold_error_mv"] == 999
+
+
+# ring start
+
+@pytest.mark.parametrize("late, early, worst", [
+    ("30n", "20n", 48.035),     # state a with en high from power-up: 30 + 9 x 2 ns + 35 ps
+    ("20n", "30n", 48.035),     # state b the slower one
+])
+def test_ring_start_takes_the_slowest_start(tmp_path, late, early, worst):
+    figures = run_deck(tmp_path, "ring_start", case("ring_start_deck_r0.spice"), {"late": late, "early": early})
+    assert figures["start_ok"] == 1
+    assert figures["start_ns"] == pytest.approx(worst, abs=0.03)
+    assert figures["start_a_high_ns"] == pytest.approx(float(late[:-1]) + 18.035, abs=0.03)
+    assert figures["start_b_pulse_ns"] == pytest.approx(float(early[:-1]) + 18.035 - 5.05, abs=0.03)
+
+
+def test_ring_start_nine_edges_in_the_window_fails(tmp_path):
+    # the tenth edge comes at 30 + 9 x 8 ns, past the 100 ns window
+    figures = run_deck(tmp_path, "ring_start", case("ring_start_deck_r0.spice"), {"period": "8n"})
+    assert figures["start_ok"] == 0
+    assert figures["start_ns"] == 1000
+
+
+def test_ring_start_hung_at_mid_supply_fails(tmp_path):
+    # a swing from 0 to 0.5 vdd never rises past 70 % of the supply
+    figures = run_deck(tmp_path, "ring_start", case("ring_start_deck_r0.spice"), {"swing": 0.5})
+    assert figures["start_ok"] == 0
+    assert figures["start_ns"] == 1000
+
+
+def test_ring_start_without_r0_fails(tmp_path):
+    netlist = "\n".join(line for line in case("ring_start_deck_r0.spice").splitlines()
+                        if not line.startswith("vr0") and not line.startswith(".save"))
+    figures = run_deck(tmp_path, "ring_start", netlist)
+    assert figures["start_ok"] == 0
