@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test vco loop loop-full model logic budget check signoff pending clean
+.PHONY: all build test vco loop loop-full model logic budget crc isf check signoff pending clean
 
 all: check
 
@@ -34,6 +34,21 @@ budget:
 	$(PYTHON) doc/plots/phase_noise.py build/budget/spec/model/tt/phase_noise.csv build/phase_noise.png \
 	    "phase noise estimate by source, 800 MHz, tt, schematic"
 	@echo "plot: build/phase_noise.png"
+
+# receiver common-mode jitter at one corner, optionally at another temperature (make crc CORNER=ss TEMP=-40)
+AT = $(if $(TEMP),--at temp=$(TEMP))
+
+crc:
+	signoff sim signoff/traclk.toml crc --corner $(CORNER) $(AT) --out build/crc
+
+# the receiver's ISF at one corner, as a table and a plot
+isf:
+	rm -rf build/isf
+	signoff sim signoff/traclk.toml crc --corner $(CORNER) $(AT) --out build/isf
+	@cat $$(dirname $$(ls build/isf/spec/crc/*/isf.csv | head -n 1))/isf.csv
+	$(PYTHON) doc/plots/receiver_isf.py $$(dirname $$(ls build/isf/spec/crc/*/isf.csv | head -n 1)) build/receiver_isf.png \
+	    "receiver ISF, crc bench, $(CORNER)$(if $(TEMP), at $(TEMP) C), schematic"
+	@echo "plot: build/receiver_isf.png"
 
 # the whole transistor loop for 2 us, over an hour a corner, so outside CI
 loop-full:
