@@ -5,6 +5,7 @@ import argparse
 import importlib.util
 import json
 import os
+import resource
 import sys
 import threading
 import time
@@ -31,6 +32,8 @@ STEP = 20e-12
 LEAD_IN_DEGREES = 30
 LEAD_IN = PERIOD * LEAD_IN_DEGREES / 360
 SHUNT_CAPACITANCE = 0.5e-12
+EDGE_TIME = 70e-9
+EDGE_COUNT = 2
 BLOCKS = ("receiver", "pfd", "charge_pump", "ring_vco", "phase_buffers", "divider", "bias", "window_comparator")
 
 LOCK_TOLERANCE = 5e-5
@@ -112,8 +115,9 @@ def oscillator_lines(env, models, band, vtune):
 
 def top_level(models, oscillator=None, idle_pump=False):
     """spice/traclk.spice with the named blocks swapped for their stand-ins. With
-    `oscillator` (frequency, slope, centre voltage) the ring, buffers and divider become the
-    fitted phase integrator. With `idle_pump` the pump's switches are tied off and the PFD
+    `oscillator` (frequency, slope, centre voltage and, optionally, the feedback edge's
+    crossings from measure.rising_edge_shape) the ring, buffers and divider become the fitted
+    phase integrator. With `idle_pump` the pump's switches are tied off and the PFD
     drives nothing, so the loop stays open with every other block in place."""
     text = (ROOT / "spice/traclk.spice").read_text()
     lines = []
@@ -123,9 +127,11 @@ def top_level(models, oscillator=None, idle_pump=False):
         if oscillator and name in ("phase_buffers", "divider"):
             continue
         if oscillator and name == "ring_vco":
-            frequency, slope, centre = oscillator
+            frequency, slope, centre, *edge = oscillator
+            crossings = "".join(f" rise{round(100 * level)}={offset:.6g}"
+                                for level, offset in zip(measure.EDGE_LEVELS, edge[0])) if edge else ""
             lines.append(f"xoscillator vtune ring_en fb vdd vss oscillator_divider_model fcenter={frequency} "
-                         f"kfrac={slope / frequency} vcenter={centre} ratio={RATIO}")
+                         f"kfrac={slope / frequency} vcenter={centre} ratio={RATIO}{crossings}")
             continue
         if idle_pump and name == "pfd":
             fields[3:7] = ["pfd_up", "pfd_upb", "pfd_dn", "pfd_dnb"]
@@ -488,10 +494,23 @@ def lock_search(env, models, band, code, guess, slope):
     return best, points
 
 
-def settling_run(env, models, band, code, vctrl, slope, delay):
-    """Loop from the preset, oscillator and divider as the fitted phase integrator."""
+def feedback_edge(env, models, band, code, vctrl):
+    """Crossings of the divider's rising output edge, every block on transistors in the open
+    loop with the PFD as its load, as the settling run's oscillator is to copy them."""
+    wave, cpu = loop_run(env, models, band, code, filter_state(vctrl), 1.0, EDGE_TIME, "feedback_edge", ["v(fb)"],
+                         idle_pump=True)
+    try:
+        shape = measure.rising_edge_shape(wave["time"], wave["v(fb)"], env["vdd"], after=3e-9, edges=EDGE_COUNT)
+    except ValueError as error:
+        raise BenchError(f"feedback edge: {error}") from None
+    return {"crossings": [float(offset) for offset in shape], "cpu": cpu}
+
+
+def settling_run(env, models, band, code, vctrl, slope, delay, edge):
+    """Loop from the preset, oscillator and divider as the fitted phase integrator, with
+    the feedback edge of the transistor divider."""
     vdd = env["vdd"]
-    oscillator = (TARGET_HZ, slope, vctrl)
+    oscillator = (TARGET_HZ, slope, vctrl, edge["crossings"])
     free, _ = loop_run(env, models, band, code, filter_state(vctrl), 1.0, 30e-9, "settle_free", ["v(fb)"], oscillator)
     start = reference_start(first_feedback(free, vdd), FEEDBACK_LATE, delay)
     vectors = ["v(ref)", "v(fb)", *(f"v({node})" for node in FILTER_NODES.values())]
@@ -505,6 +524,7 @@ def settling_run(env, models, band, code, vctrl, slope, delay):
                for name, node in FILTER_NODES.items()}
     return {
         "cpu": cpu,
+        "edge": edge,
         "length": float(wave["time"][-1]),
         "first_error": float(errors[0]),
         "locked": measure.is_locked(reference, feedback, PERIOD),
@@ -686,6 +706,11 @@ def print_search(lock, points):
 
 
 def print_settle(settle):
+    edge = dict(zip(measure.EDGE_LEVELS, settle["edge"]["crossings"]))
+    figure("feedback_edge_cpu_s", settle["edge"]["cpu"], 1)
+    figure("feedback_rise_ps", (edge[0.9] - edge[0.1]) * 1e12, 1)
+    for level, offset in edge.items():
+        figure(f"feedback_{round(100 * level)}_ps", offset * 1e12, 1)
     figure("settle_cpu_s", settle["cpu"], 1)
     figure("settle_us", settle["length"] * 1e6, 2)
     figure("settle_first_error_ps", settle["first_error"] * 1e12, 1)
@@ -739,8 +764,11 @@ def whole_bench(env, models):
 
         # search then step run, settling run then static phase error run, and the model
         search_job = pool.submit(lock_search, env, models, band, code, values["vctrl"], values["slope"])
-        settle_job = pool.submit(settling_run, env, models, band, code, values["vctrl"], values["slope"],
-                                 values["delay"])
+        def edge_then_settle():
+            edge = feedback_edge(env, models, band, code, values["vctrl"])
+            return settling_run(env, models, band, code, values["vctrl"], values["slope"], values["delay"], edge)
+
+        settle_job = pool.submit(edge_then_settle)
         model_job = pool.submit(model_response, env, band)
 
         def after_search():
@@ -763,6 +791,9 @@ def whole_bench(env, models):
     print_spe(spe)
     report(lock, settle, step, spe)
     figure("wall_s", time.monotonic() - began, 0)
+    # every ngspice run of the bench and of its model thread, and the bench's own Python
+    figure("cpu_s", sum(usage.ru_utime + usage.ru_stime for usage in
+                        (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))), 0)
 
 
 def report(lock, settle, step, spe):
@@ -796,7 +827,8 @@ def one_part(env, models, part):
         save(env, "search", {"lock": lock, "points": points})
         print_search(lock, points)
     elif part == "settle":
-        settle = settling_run(env, models, band, code, values["vctrl"], values["slope"], values["delay"])
+        edge = feedback_edge(env, models, band, code, values["vctrl"])
+        settle = settling_run(env, models, band, code, values["vctrl"], values["slope"], values["delay"], edge)
         save(env, "settle", settle)
         print_settle(settle)
     elif part == "step":

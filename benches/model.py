@@ -81,6 +81,10 @@ def main():
         print(f"f_band{FIXED_BAND}_{'m' if temp < 0 else ''}{abs(temp):.0f}c_mhz = {hz / 1e6:.2f}")
     for (code, direction), current in sorted(currents.items()):
         print(f"pump_{direction}_code{code}_ua = {current * 1e6:.3f}")
+    pump = fit["pump"]
+    print(f"pump_gain_ua = {pump['gain'] * 1e6:.3f}")
+    print(f"dc_unit_up_ua = {pump['dc_unit_up'] * 1e6:.4f}")
+    print(f"dc_unit_down_ua = {pump['dc_unit_down'] * 1e6:.4f}")
     print(f"unit_up_ua = {loop['unit_up'] * 1e6:.4f}")
     print(f"unit_down_ua = {loop['unit_down'] * 1e6:.4f}")
     print(f"reset_ps = {loop['reset_delay'] * 1e12:.1f}")

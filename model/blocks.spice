@@ -80,11 +80,30 @@ rlo lo vss 1meg
 rhi hi vss 1meg
 .ends window_comparator_model
 
-* oscillator and divider as one phase integrator in divided cycles, for the settling run
+* oscillator and divider as one phase integrator in divided cycles, for the settling run.
+* The feedback edge is piecewise linear through its crossings of 10, 30, 70 and 90 % of the
+* supply, given in seconds from the 50 % crossing, so the pfd sees the divider's own edge.
 .subckt oscillator_divider_model vtune en fb vdd vss fcenter = 800e6 kfrac = 0.47 vcenter = 0.875 ratio = 16
-bphase vss phase i = v(en, vss) / v(vdd, vss) * fcenter / ratio * (1 + kfrac * (v(vtune, vss) - vcenter))
++ rise10 = -30p rise30 = -10p rise70 = 10p rise90 = 30p
+.param rate = {fcenter / ratio}
+.param rise0 = {1.5 * rise10 - 0.5 * rise30}
+.param rise100 = {1.5 * rise90 - 0.5 * rise70}
+.param a0 = {0.45 + rise0 * rate}
+.param a10 = {0.45 + rise10 * rate}
+.param a30 = {0.45 + rise30 * rate}
+.param a70 = {0.45 + rise70 * rate}
+.param a90 = {0.45 + rise90 * rate}
+.param a100 = {0.45 + rise100 * rate}
+.param b100 = {0.95 - rise100 * rate}
+.param b90 = {0.95 - rise90 * rate}
+.param b70 = {0.95 - rise70 * rate}
+.param b30 = {0.95 - rise30 * rate}
+.param b10 = {0.95 - rise10 * rate}
+.param b0 = {0.95 - rise0 * rate}
+bphase vss phase i = v(en, vss) / v(vdd, vss) * rate * (1 + kfrac * (v(vtune, vss) - vcenter))
 cphase phase vss 1
-bfb fb vss v = v(vdd, vss) * (0.5 + 0.5 * tanh(60 * sin(6.283185307 * (v(phase) - 0.45))))
+bfb fb vss v = v(vdd, vss) * pwl(v(phase) - floor(v(phase)), 0, 0, {a0}, 0, {a10}, 0.1, {a30}, 0.3, 0.45, 0.5,
++ {a70}, 0.7, {a90}, 0.9, {a100}, 1, {b100}, 1, {b90}, 0.9, {b70}, 0.7, 0.95, 0.5, {b30}, 0.3, {b10}, 0.1, {b0}, 0, 1, 0)
 rphase phase vss 1e12
 cvtune vtune vss 50f
 .ends oscillator_divider_model

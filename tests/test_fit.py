@@ -318,3 +318,25 @@ def test_generated_corner_fits_load(corner):
     # ss runs slow and hot, ff fast and cold, at band 8 and vcenter at the corner's temperature
     hz = fit.ring_frequency(record["ring"], 8, record["ring"]["vcenter"], record["temp"])
     assert (hz < 550e6) if corner == "ss" else (hz > 850e6)
+
+
+def test_pump_units_take_the_gain_through_the_pfd():
+    from traclk.block_fit import pump_units
+
+    # 1.7 and 1.6 uA of dc current a unit, 22 uA through the pfd at code 16
+    up, down = pump_units(1.7e-6, 1.6e-6, 22e-6, code=16)
+    assert (up + down) / 2 * 16 == pytest.approx(22e-6, rel=1e-9)
+    assert up / down == pytest.approx(1.7 / 1.6, rel=1e-9)
+    assert up == pytest.approx(1.7e-6 * 22 / (16 * 1.65), rel=1e-9)
+    up, down = pump_units(1.6e-6, 1.7e-6, 22e-6, code=16)
+    assert up < down
+    assert pump_units(1.7e-6, 1.6e-6, 44e-6, code=16)[0] == pytest.approx(2 * 1.7e-6 * 22 / (16 * 1.65))
+
+
+def test_pump_units_refuse_a_missing_or_wrong_gain():
+    from traclk.block_fit import BlockFitError, pump_units
+
+    for values in ((1.7e-6, 1.6e-6, 0.0), (1.7e-6, 1.6e-6, -22e-6), (0.0, 1.6e-6, 22e-6),
+                   (1.7e-6, 1.6e-6, float("nan"))):
+        with pytest.raises(BlockFitError):
+            pump_units(*values, code=16)

@@ -266,3 +266,64 @@ def test_envelope_takes_the_largest_later_model_error():
     assert not measure.within_envelope(loop_step(0.5), loop_step(), 100e-12)
     with pytest.raises(ValueError):
         measure.within_envelope(model, model[:3], 100e-12)
+
+
+def pulse_train(points, edges=3, period=20e-9, step=2e-12, ring=False):
+    """Rising edges through (offset, fraction) points every period, falling 10 ns later."""
+    time = np.arange(0, edges * period + 5e-9, step)
+    offsets = np.array([offset for offset, _ in points])
+    levels = np.array([level for _, level in points])
+    value = np.zeros_like(time)
+    for index in range(edges):
+        centre = 2e-9 + index * period
+        rise = np.interp(time - centre, offsets, levels, left=0.0, right=1.0)
+        fall = np.interp(time - centre - 10e-9, -offsets[::-1], levels[::-1], left=1.0, right=0.0)
+        value += np.where(time < centre + 5e-9, rise, fall) * ((time > centre - 5e-9) & (time < centre + 15e-9))
+    if ring:
+        # a dip back under 90 % after the edge, as the divider's output shows
+        for index in range(edges):
+            dip = (time > 2e-9 + index * period + 60e-12) & (time < 2e-9 + index * period + 80e-12)
+            value[dip] = 0.85
+    return time, 1.8 * value
+
+
+ASYMMETRIC = [(-40e-12, 0.0), (-20e-12, 0.1), (-10e-12, 0.3), (0.0, 0.5), (12e-12, 0.7), (30e-12, 0.9), (45e-12, 1.0)]
+
+
+def test_edge_shape_of_known_asymmetric_edge():
+    time, value = pulse_train(ASYMMETRIC)
+    shape = measure.rising_edge_shape(time, value, 1.8)
+    assert shape == pytest.approx([-20e-12, -10e-12, 12e-12, 30e-12], abs=0.2e-12)
+
+
+def test_edge_shape_of_the_mirrored_edge_is_mirrored():
+    mirrored = [(-offset, 1 - level) for offset, level in reversed(ASYMMETRIC)]
+    time, value = pulse_train(mirrored)
+    shape = measure.rising_edge_shape(time, value, 1.8)
+    assert shape == pytest.approx([-30e-12, -12e-12, 10e-12, 20e-12], abs=0.2e-12)
+
+
+def test_edge_shape_takes_the_first_rise_and_not_the_ringing():
+    time, value = pulse_train(ASYMMETRIC, ring=True)
+    assert measure.rising_edge_shape(time, value, 1.8)[-1] == pytest.approx(30e-12, abs=0.2e-12)
+
+
+def test_edge_shape_scales_with_the_supply():
+    time, value = pulse_train(ASYMMETRIC)
+    # the same wave read against twice the supply crosses only its lower half
+    with pytest.raises(ValueError):
+        measure.rising_edge_shape(time, value, 3.6)
+
+
+def test_edge_shape_refuses_too_few_edges_and_bad_waves():
+    time, value = pulse_train(ASYMMETRIC, edges=1)
+    with pytest.raises(ValueError, match="rising edges"):
+        measure.rising_edge_shape(time, value, 1.8, edges=2)
+    time, value = pulse_train(ASYMMETRIC)
+    with pytest.raises(ValueError, match="rising edges"):
+        measure.rising_edge_shape(time, value, 1.8, after=time[-1])
+    value[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.rising_edge_shape(time, value, 1.8)
+    with pytest.raises(ValueError):
+        measure.rising_edge_shape(time[:-1], value, 1.8)

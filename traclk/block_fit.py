@@ -9,6 +9,7 @@ from traclk import fit as fitting
 from traclk import kit
 from traclk import measure
 from traclk import model_loop
+from traclk import spur
 from traclk.waveform import read_wrdata
 
 TEMPERATURES = (-40.0, 27.0, 105.0)
@@ -17,6 +18,9 @@ CYCLES = 5
 SKIP = 2
 STEPS_PER_CYCLE = 50
 PUMP_CODES = (12, 16)
+GAIN_LATE = 0.2e-9
+GAIN_SETTLE = 2
+GAIN_CYCLES = 4
 
 
 class BlockFitError(RuntimeError):
@@ -193,6 +197,75 @@ def pump_currents(env):
     return float(unit_up), float(unit_down), currents
 
 
+def pump_gain(env):
+    """Pump current through the PFD at the top code, as the pump bench measures it: the
+    change in charge per reference cycle into the filter for a feedback edge GAIN_LATE late,
+    vctrl at mid and the ring held off as the filter's load."""
+    vdd = env["vdd"]
+    vmid = fitting.VCENTER * fitting.scale(vdd)
+    circuit = [
+        f"vdd vdd 0 {vdd}",
+        ".param late = 0",
+        f"vref ref_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)",
+        f"vfb fb_src 0 pulse(0 {vdd} {{10n + late}} 100p 100p 9.9n 20n)",
+        "rref ref_src ref_in 1k",
+        "rfb fb_src fb_in 1k",
+        # two inverters a side, as on the pump bench
+        ".subckt gain_driver a y vdd vss",
+        "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        ".ends gain_driver",
+        "xref1 ref_in ref_mid vdd 0 gain_driver",
+        "xref2 ref_mid ref vdd 0 gain_driver",
+        "xfb1 fb_in fb_mid vdd 0 gain_driver",
+        "xfb2 fb_mid fb vdd 0 gain_driver",
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        *levels("code", PUMP_CODES[-1], 5, vdd),
+        "vpreset preset 0 0",
+        f"vmid vmid 0 {vmid}",
+        "xbias vdd ibias_pump ibias_ring vdd 0 bias",
+        "xpump up upb dn dnb code4 code3 code2 code1 code0 preset vmid ibias_pump pumpout vrep vdd 0 charge_pump",
+        "vcharge pumpout vctrl 0",
+        "xfilter vctrl vtune 0 loop_filter",
+        f".ic v(vctrl)={vmid} v(xfilter.zero)={vmid} v(vtune)={vmid}",
+        f".ic v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
+        "ven en 0 0",
+        *[f"vband{bit} band{bit} 0 0" for bit in (3, 2, 1, 0)],
+        "xring vtune band3 band2 band1 band0 ibias_ring en r0 r1 r2 r3 r4 r5 r6 r7 vdd 0 ring_vco",
+        "xbuffers r0 r1 r2 r3 r4 r5 r6 r7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 phase_buffers",
+        "xdivin ck0 0 0 vdd vdd divin sky130_fd_sc_hd__inv_1",
+        *[line for phase in range(8) for line in (f"cload{phase} ck{phase} 0 50f",
+          f"xload{phase} ck{phase} 0 0 vdd vdd mux{phase} sky130_fd_sc_hd__inv_1")],
+        # the net charge is a tenth of each pulse's charge, so the default reltol leaves it
+        # wrong by up to 0.8 fC
+        ".option reltol=1e-4",
+    ]
+    waves = {name: env["folder"] / f"pump_gain_{name}.txt" for name in ("aligned", "late")}
+    control = []
+    for name, late in (("aligned", 0.0), ("late", GAIN_LATE)):
+        waves[name].unlink(missing_ok=True)
+        control += [f"alterparam late = {late:g}", "reset", "tran 5p 130n 0 100p",
+                    f"wrdata {waves[name]} {' '.join(spur.LOCK_COLUMNS)}"]
+    simulate(env, "pump_gain", circuit, control)
+    try:
+        runs = {name: spur.lock_run(wave, GAIN_SETTLE, GAIN_CYCLES) for name, wave in waves.items()}
+        for run in runs.values():
+            spur.check_settled(run.charges)
+        gain = spur.pump_gain(runs["aligned"].charge, runs["late"].charge, runs["late"].skew - runs["aligned"].skew)
+    except (ValueError, OSError) as error:
+        raise BlockFitError(f"pump gain: {error}") from None
+    return float(gain)
+
+
+def pump_units(dc_up, dc_down, gain, code=PUMP_CODES[-1]):
+    """Unit currents of the model's pump, scaled so that their mean at `code` is the gain
+    through the PFD, with the dc ratio of up to down kept."""
+    if not (dc_up > 0 and dc_down > 0 and gain > 0 and code > 0):
+        raise BlockFitError(f"pump units need positive currents and gain, not {dc_up}, {dc_down} and {gain} A")
+    scaling = gain / (code * (dc_up + dc_down) / 2)
+    return float(dc_up * scaling), float(dc_down * scaling)
+
+
 def pfd_reset(env):
     """Width of the pfd's up pulse at simultaneous ref and fb edges, with the pump as its load."""
     vdd = env["vdd"]
@@ -274,7 +347,9 @@ def block_fit(env):
     started = cpu_seconds()
     vdd = env["vdd"]
     points = ring_points(env)
-    unit_up, unit_down, currents = pump_currents(env)
+    dc_up, dc_down, currents = pump_currents(env)
+    gain = pump_gain(env)
+    unit_up, unit_down = pump_units(dc_up, dc_down, gain)
     reset = pfd_reset(env)
     filter_fit = filter_values(env)
     try:
@@ -286,6 +361,7 @@ def block_fit(env):
         "ring": ring,
         "loop": {"unit_up": unit_up, "unit_down": unit_down, "reset_delay": reset,
                  **{key: filter_fit[key] for key in ("r1", "c1", "c2", "r3", "c3")}},
+        "pump": {"gain": gain, "code": PUMP_CODES[-1], "dc_unit_up": dc_up, "dc_unit_down": dc_down},
         "filter_fit_error_pct": filter_fit["fit_error_pct"],
         "points": [list(point) for point in sorted(points)],
     }

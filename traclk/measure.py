@@ -24,6 +24,40 @@ def frequency(time, value, threshold, skip=2):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+EDGE_LEVELS = (0.1, 0.3, 0.7, 0.9)
+
+
+def rising_edge_shape(time, value, supply, after=0.0, levels=EDGE_LEVELS, edges=2):
+    """Mean times at which the rising edges after `after` cross each fraction in `levels` of
+    `supply`, from the edge's own crossing of half the supply (negative below it). Each level
+    is taken at the rising crossing nearest to the 50 % one on its own side, so ringing after
+    the edge is not taken."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2 or not np.all(np.isfinite(value)):
+        raise ValueError("the edge needs a finite wave on an axis of the same length")
+    middles = crossings(time, value, supply / 2)
+    middles = middles[middles > after]
+    if len(middles) < edges:
+        raise ValueError(f"{len(middles)} rising edges after {after * 1e9:.3f} ns, {edges} needed")
+    spacing = np.mean(np.diff(middles)) if len(middles) > 1 else time[-1] - time[0]
+    offsets = []
+    for middle in middles:
+        row = []
+        for level in levels:
+            found = crossings(time, value, level * supply)
+            side = (found <= middle) & (found > middle - spacing / 4) if level < 0.5 else \
+                (found >= middle) & (found < middle + spacing / 4)
+            if not np.any(side):
+                raise ValueError(f"the edge at {middle * 1e9:.3f} ns never crosses {level:g} of the supply")
+            row.append(found[side][-1] if level < 0.5 else found[side][0])
+        offsets.append(np.array(row) - middle)
+    shape = np.mean(offsets, axis=0)
+    if np.any(np.diff(np.concatenate((shape[np.array(levels) < 0.5], [0.0], shape[np.array(levels) > 0.5]))) <= 0):
+        raise ValueError(f"the edge's crossings are not in order: {shape * 1e12} ps")
+    return shape
+
+
 def pair_edges(reference, feedback, period):
     """Pairs each reference edge with the feedback edge nearest to it, within half a period.
 
