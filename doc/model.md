@@ -33,7 +33,7 @@ The module bounds the time step as the next rising edge of `fb` approaches, to 1
 | Subcircuit | Content |
 |---|---|
 | `model_pfd` | Two d_dff and a reset d_and whose delay is the transistor PFD's reset pulse, measured at the corner |
-| `model_pump` | Code x unit current, up and down fitted separately, rolling off 40 mV outside the control range. Preset to vmid through 10 kohm, and the replica node at vctrl, or at vmid during preset |
+| `model_pump` | Code x unit current, the units scaled to the gain through the PFD with the dc ratio of up to down kept, rolling off 40 mV outside the control range. Preset to vmid through 10 kohm, and the replica node at vctrl, or at vmid during preset |
 | `model_filter` | R1, C1, C2, R3 and C3 as fitted, parasitics included |
 | `model_comparator` | vrep against 0.795 and 0.955 V in mode 1, 0.55 and 1.20 V in mode 0 (scaled), latched on the rising reference edge. `lo` is high below the lower tap and `hi` above the upper |
 | `model_loop` | The above and the ring, ports `ref bias_en ring_en preset mode band3..band0 code4..code0 ratio4..ratio0 temp detune fb lo hi vctrl vtune vdd vss` |
@@ -49,10 +49,11 @@ The model runs use trapezoidal integration with a 1 ns largest step, and a globa
 | `ring_ends`, `ring_bands` | Ring, buffers and bias, 50 fF and a kit inverter on every phase, a kit inverter on ck0 as the divider input | Every band at vcenter at the corner's temperature |
 | `ring_sweep` | The same | Bands 0, 8, 15 and the bands nearest 600 and 800 MHz at four more vtunes, and band 8 and the bands nearest 600 and 800 MHz at 0.45 V, vcenter and 1.30 V (scaled) at the two other temperatures of -40, 27 and 105 C |
 | `pump` | Bias and pump, vctrl held at vmid | Up and down currents at codes 12 and 16, each switch on alone |
+| `pump_gain` | PFD driven through two inverters a side from 100 ps edges, pump at code 16 into the filter at vmid, the stopped ring as its load, as on the pump bench | Change in charge per reference cycle for a feedback edge 0.2 ns late, over four cycles after two, by `traclk.spur` |
 | `pfd` | PFD through 100 ohm from 50 ps edges, loaded by the pump | Up and down pulse width at simultaneous edges |
 | `filter` | Filter with the pump on vctrl and the stopped ring on vtune | Three ac runs, 1 A into vctrl, into the C1 node and into vtune |
 
-Frequencies are taken at ck0 over five cycles after two, at 50 steps a cycle. The temperature is set with `option temp` between runs. Each band swept in vtune gets its own polynomial, each band run at the other temperatures its own temperature term, and every coefficient is then fitted against u, so bands 0 and 15 take their temperature term from that fit. KCL at the driven node gives R1 and C1 from the second ac run and R3 and C3 from the third, and then C2 from the first, over 300 kHz to 30 MHz. The pump's replica buffer makes the admittance at vctrl depart from a capacitor above about 1 MHz, where its capacitance first rises and then falls, with a loss term. The single C2 of the model therefore keeps the filter impedance within 1 % up to 2 MHz, but leaves up to about 12 % at 30 MHz (`filter_fit_error_pct`). The fit is written to `fit.json` in the run folder, and `--fit-out` writes a copy elsewhere, with the command that made it. `traclk.fit.check_fit` fails a fit whose temperature term is missing or zero.
+Frequencies are taken at ck0 over five cycles after two, at 50 steps a cycle. The temperature is set with `option temp` between runs. Each band swept in vtune gets its own polynomial, each band run at the other temperatures its own temperature term, and every coefficient is then fitted against u, so bands 0 and 15 take their temperature term from that fit. KCL at the driven node gives R1 and C1 from the second ac run and R3 and C3 from the third, and then C2 from the first, over 300 kHz to 30 MHz. The pump's replica buffer makes the admittance at vctrl depart from a capacitor above about 1 MHz, where its capacitance first rises and then falls, with a loss term. The single C2 of the model therefore keeps the filter impedance within 1 % up to 2 MHz, but leaves up to about 12 % at 30 MHz (`filter_fit_error_pct`). The pump's gain through the PFD is below its dc current, because part of each pulse's extra charge goes to the replica node. The model's unit currents are therefore scaled so that code 16 gives the measured gain (`pump_gain_ua`), and the dc units are kept in the fit's `pump` section and printed as `dc_unit_up_ua` and `dc_unit_down_ua`. The fit is written to `fit.json` in the run folder, and `--fit-out` writes a copy elsewhere, with the command that made it. `traclk.fit.check_fit` fails a fit whose temperature term is missing or zero.
 
 ## Bandwidth and margin
 
