@@ -5,7 +5,6 @@ import argparse
 import importlib.util
 import json
 import os
-import re
 import resource
 import sys
 import threading
@@ -35,7 +34,6 @@ LEAD_IN = PERIOD * LEAD_IN_DEGREES / 360
 SHUNT_CAPACITANCE = 0.5e-12
 EDGE_TIME = 70e-9
 EDGE_COUNT = 2
-TRACKING = 20e-3
 BLOCKS = ("receiver", "pfd", "charge_pump", "ring_vco", "phase_buffers", "divider", "bias", "window_comparator")
 
 LOCK_TOLERANCE = 5e-5
@@ -184,31 +182,6 @@ def snapshot(wave, index):
     if not any(node.startswith("xtraclk.xring.") for node in state):
         raise BenchError("the snapshot holds no node of the ring")
     return state
-
-
-def pump_nodes(env):
-    """The charge pump's own nodes and vrep as the loop names them, read from the cell
-    netlist, so that the static phase error run can start the pump where the settling run
-    left it. The 5 pF replica node and its buffer settle over more cycles than that run has."""
-    text = Path(env["netlist"]).read_text()
-    found = re.search(r"^\.subckt\s+charge_pump\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not found:
-        raise BenchError(f"{env['netlist']}: no charge_pump subcircuit")
-    ports = set(found.group(1).split())
-    nodes = set()
-    for line in found.group(2).splitlines():
-        fields = line.split()
-        if not fields or fields[0][0] in "*+.":
-            continue
-        kind = fields[0][0].lower()
-        if kind == "x":
-            nodes.update([field for field in fields[1:] if "=" not in field][:-1])
-        elif kind in "rcl":
-            nodes.update(fields[1:3])
-    internal = sorted(node for node in nodes - ports if node != "0")
-    if not internal:
-        raise BenchError(f"{env['netlist']}: the charge_pump subcircuit has no internal node")
-    return ["xtraclk.vrep", *(f"xtraclk.xpump.{node}" for node in internal)]
 
 
 def filter_state(voltage):
@@ -540,8 +513,7 @@ def settling_run(env, models, band, code, vctrl, slope, delay, edge):
     oscillator = (TARGET_HZ, slope, vctrl, edge["crossings"])
     free, _ = loop_run(env, models, band, code, filter_state(vctrl), 1.0, 30e-9, "settle_free", ["v(fb)"], oscillator)
     start = reference_start(first_feedback(free, vdd), FEEDBACK_LATE, delay)
-    pump = [] if "charge_pump" in models else pump_nodes(env)
-    vectors = ["v(ref)", "v(fb)", *(f"v({node})" for node in (*FILTER_NODES.values(), *pump))]
+    vectors = ["v(ref)", "v(fb)", *(f"v({node})" for node in FILTER_NODES.values())]
     wave, cpu = loop_run(env, models, band, code, filter_state(vctrl), start, SETTLE_TIME, "settle", vectors,
                          oscillator)
     reference, feedback, times, errors = edges_and_errors(wave, vdd)
@@ -550,7 +522,6 @@ def settling_run(env, models, band, code, vctrl, slope, delay, edge):
     before = times[-1] - 0.5e-9
     offsets = {name: float(np.interp(before, wave["time"], wave[f"v({node})"])) - vctrl
                for name, node in FILTER_NODES.items()}
-    pump_state = {node: float(np.interp(before, wave["time"], wave[f"v({node})"])) - vctrl for node in pump}
     return {
         "cpu": cpu,
         "edge": edge,
@@ -562,7 +533,6 @@ def settling_run(env, models, band, code, vctrl, slope, delay, edge):
         "drift": measure.mean_drift(errors[-20:]),
         "final_error": float(np.mean(errors[-10:])),
         "offsets": offsets,
-        "pump": pump_state,
     }
 
 
@@ -628,15 +598,10 @@ def spe_run(env, models, band, code, lock, delay, settle, fitted):
     vdd = env["vdd"]
     shift = lock["vctrl"] - fitted
     state = {name: fitted + offset + shift for name, offset in settle["offsets"].items()}
-    # the pump's nodes, relative to vctrl as the settling run left them, ride on the searched
-    # lock voltage only where they sit at vctrl (vrep, the switched sources and the buffer input)
-    pump = {node: fitted + offset + (shift if abs(offset) < TRACKING else 0.0)
-            for node, offset in settle.get("pump", {}).items()}
     start = reference_start(lock["first_feedback"], settle["final_error"], delay)
     stop = lock["first_feedback"] + SPE_CYCLES * PERIOD + 3e-9
     wave, cpu = loop_run(env, models, band, code, state, start, stop, "spe",
-                         ["v(ref)", "v(fb)", "v(xtraclk.vctrl)", "v(xtraclk.vrep)", "i(vdd)"],
-                         snapshot={**lock["snapshot"], **pump})
+                         ["v(ref)", "v(fb)", "v(xtraclk.vctrl)", "i(vdd)"], snapshot=lock["snapshot"])
     reference, feedback, times, errors = edges_and_errors(wave, vdd)
     if len(errors) < SPE_CYCLES:
         raise BenchError(f"static phase error run: {len(errors)} comparisons, {SPE_CYCLES} needed")
