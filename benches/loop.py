@@ -764,6 +764,7 @@ def whole_bench(env, models):
 
         # search then step run, settling run then static phase error run, and the model
         search_job = pool.submit(lock_search, env, models, band, code, values["vctrl"], values["slope"])
+
         def edge_then_settle():
             edge = feedback_edge(env, models, band, code, values["vctrl"])
             return settling_run(env, models, band, code, values["vctrl"], values["slope"], values["delay"], edge)
