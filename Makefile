@@ -21,7 +21,7 @@ build:
 test:
 	$(PYTHON) -m pytest -q tests
 
-vco loop model:
+vco loop model ring:
 	signoff sim signoff/traclk.toml $@ --corner $(CORNER)
 
 logic:

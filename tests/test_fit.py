@@ -318,3 +318,18 @@ def test_generated_corner_fits_load(corner):
     # ss runs slow and hot, ff fast and cold, at band 8 and vcenter at the corner's temperature
     hz = fit.ring_frequency(record["ring"], 8, record["ring"]["vcenter"], record["temp"])
     assert (hz < 550e6) if corner == "ss" else (hz > 850e6)
+
+
+def test_band_search_reads_bands_in_the_logic_order():
+    # lock voltage above the window below band 11, inside at bands 11 and 12
+    read = []
+
+    def reading(band):
+        read.append(band)
+        return 1 if band < 11 else 0 if band <= 12 else -1
+
+    assert fit.band_search(reading) == 12
+    assert read == [8, 12]
+    read.clear()
+    assert fit.band_search(lambda band: read.append(band) or (1 if band < 11 else -1)) == 11
+    assert read == [8, 12, 10, 11, 10]

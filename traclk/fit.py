@@ -248,18 +248,24 @@ def filter_transfer(filter_values, frequency):
 # calibration
 
 def search_band(ring, ratio, temp, vdd):
-    """Band that the logic's search settles on, read from where the loop would lock.
-
-    Binary steps of 4, 2 and 1 from band 8, where a reading above the narrow window selects a
-    faster band, and a fifth step to the neighbour in the direction of the fourth reading. A
-    reading inside the window ends the search. When neither of the last two bands reads
-    inside, the neighbour is kept if both read on the same side, and the fourth band if not."""
+    """Band that the logic's search settles on, read from where the fitted ring would lock."""
     low, high = (tap * scale(vdd) for tap in NARROW)
 
     def reading(band):
         vtune = lock_vtune(ring, band, ratio, temp, vdd)
         return 1 if vtune > high else -1 if vtune < low else 0
 
+    return band_search(reading)
+
+
+def band_search(reading):
+    """The logic's band search, where reading(band) is 1 when the loop would lock above the
+    narrow window (the band is too slow), -1 below it and 0 inside.
+
+    Binary steps of 4, 2 and 1 from band 8, where a reading above the narrow window selects a
+    faster band, and a fifth step to the neighbour in the direction of the fourth reading. A
+    reading inside the window ends the search. When neither of the last two bands reads
+    inside, the neighbour is kept if both read on the same side, and the fourth band if not."""
     band = 8
     for step in (4, 2, 1):
         direction = reading(band)
