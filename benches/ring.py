@@ -114,7 +114,7 @@ class Ring:
             raise BenchError(f"band {band} at {vtune:.4f} V: {error}") from None
         return data
 
-    def frequency(self, band, vtune, guess=TARGET_HZ):
+    def frequency(self, band, vtune, guess=TARGET_HZ, retry=True):
         key = (band, round(vtune, 6))
         if key not in self.measured:
             step = 1 / (guess * SEARCH_STEPS_PER_CYCLE)
@@ -123,6 +123,9 @@ class Ring:
             try:
                 self.measured[key] = measure.frequency(time, clock, self.vdd / 2, skip=SEARCH_SKIP)
             except ValueError as error:
+                # a band far below the target runs once more, three times as long
+                if retry and "too few" in str(error):
+                    return self.frequency(band, vtune, guess / 3, retry=False)
                 raise BenchError(f"band {band} at {vtune:.4f} V: {error}") from None
         return self.measured[key]
 
