@@ -52,5 +52,5 @@ def test_missing_vector_fails(session):
 
 
 def test_missing_deck_fails(tmp_path):
-    with pytest.raises(SessionError):
+    with pytest.raises(SessionError, match="missing"):
         Session(tmp_path / "absent.spice", tmp_path / "absent.log")

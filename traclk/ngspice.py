@@ -3,6 +3,7 @@
 import os
 import subprocess
 import threading
+from pathlib import Path
 
 
 def run(deck, stdout, stderr=subprocess.STDOUT, timeout=1800):
@@ -58,6 +59,8 @@ class Session:
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None,
                                   self._callbacks[3], None)
+        if not Path(deck).is_file():
+            raise SessionError(f"{deck}: deck is missing")
         self.command(f"source {deck}")
 
     def _output(self, text, identifier, user):

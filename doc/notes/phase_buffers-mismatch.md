@@ -15,4 +15,12 @@ The bench also times the ring nodes and the delay of each buffer, which parts th
 The ring nodes kept their spacing within the phase spacing budget, while the buffers spread their delays by 4.7 ps (one sigma) against the 1.5 ps budgeted. In sample 2 the first inverter alone (ring node to its output) took 70.5 to 82.6 ps across the eight phases, and the output inverter added about 2 ps of spread. The ring node rises through mid-rail at about 6.3 mV/ps. The first inverter (0.84/0.15 um nfet, 2/0.15 um pfet) drove the output stage's 7 um of gate, so its output fell about 80 ps after its input had passed mid-rail, while the input was still rising. The edge was then set by the current of its small nfet, and that device's mismatch moved it almost in full.
 
 ## Fix
-Each phase is now driven from the opposite ring node through three inverters, the first two of the same small size, so that every ring node still carries exactly one small inverter and the first inverter drives a load of its own size. The buffer delay fell from about 174 ps to 157 ps. On the two worst seeds, run by hand with the bench's script, the spacing error fell from 20.1 to 4.9 ps (sample 7) and from 16.3 to 5.7 ps (sample 9), and the spread of the buffer delays from 5.5 to 2.0 ps and from 6.5 to 2.4 ps. The draws of the buffer devices differ between the two netlists, so only the statistics compare.
+Each phase is now driven from the opposite ring node through three inverters, the first two of the same small size, so that every ring node still carries exactly one small inverter and the first inverter drives a load of its own size. The buffer delay fell from about 174 ps to 162 ps. The draws of the buffer devices differ between the two netlists, so only the statistics compare. The 20 samples at tt (`signoff sim signoff/traclk.toml ring --corner tt --samples 20 -j 1`, schematic) then read:
+
+| Figure, 20 samples | Least | Greatest | Mean | Sigma |
+|---|---|---|---|---|
+| `spacing_error_ps` | 4.2 | 15.0 | 6.8 | 2.5 |
+| `ring_error_ps` | 1.7 | 6.0 | 3.2 | 1.0 |
+| `buffer_sigma_ps` | 1.5 | 4.1 | 2.7 | 0.7 |
+
+Sample 18 still misses at 15.0 ps (pair ck7-ck0, ck7 about 10 ps late), so the row is not met. The buffers' spread of 2.7 ps is still above the 1.5 ps budgeted. Larger devices in the first inverter would add load to every ring node and move the ring's range, and a differential first stage on each pair of opposite ring nodes would double the slope that it senses. Neither was tried.
