@@ -340,3 +340,18 @@ def test_pump_units_refuse_a_missing_or_wrong_gain():
                    (1.7e-6, 1.6e-6, float("nan"))):
         with pytest.raises(BlockFitError):
             pump_units(*values, code=16)
+
+
+def test_band_search_reads_bands_in_the_logic_order():
+    # lock voltage above the window below band 11, inside at bands 11 and 12
+    read = []
+
+    def reading(band):
+        read.append(band)
+        return 1 if band < 11 else 0 if band <= 12 else -1
+
+    assert fit.band_search(reading) == 12
+    assert read == [8, 12]
+    read.clear()
+    assert fit.band_search(lambda band: read.append(band) or (1 if band < 11 else -1)) == 11
+    assert read == [8, 12, 10, 11, 10]
