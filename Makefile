@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test vco loop loop-full model logic budget crc isf check signoff pending clean
+.PHONY: all build test vco loop loop-full model logic budget ring crc isf check signoff pending clean
 
 all: check
 
