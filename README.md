@@ -29,31 +29,35 @@ and its loss, restarts a stalled ring and watches the drift taps.
 ## Results
 
 Every figure is from the schematics with estimated wire loads (schematic), or from the loop
-model fitted to them (model). No layout is extracted yet. Only a `signoff run` whose last
-line reads SIGNOFF PASS is signed off; run S ended in SIGNOFF FAIL only because the three
-lock rows, newly missed, were not yet on the pending list, which now holds them, so
-`make check` ends in SIGNOFF OPEN. Rows marked (project) are the project's own; the others
-are the specification's.
+model fitted to them (model). No layout is extracted in these runs. Only a `signoff run`
+whose last line reads SIGNOFF PASS is signed off; run T ended in SIGNOFF FAIL only because
+`signoff/pending` still listed the static phase error row, which it met at every corner, and
+that row has since been taken off the list, so the same run now ends in SIGNOFF OPEN. Rows
+marked (project) are the project's own; the others are the specification's.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| `vco_low_end` | `vco.fmin_mhz` | at most 600 MHz | 385.3 | 279.3 | 560.2 | schematic |
-| `vco_high_end` | `vco.fmax_mhz` | at least 800 MHz | 1143.2 | 850.8 | 1626.1 | schematic |
+| `vco_low_end` | `vco.fmin_mhz` | at most 600 MHz | 385.6 | 279.5 | 560.5 | schematic |
+| `vco_high_end` | `vco.fmax_mhz` | at least 800 MHz | 1142.7 | 850.4 | 1625.8 | schematic |
 | `band_overlap` | `vco.overlap_pct` | at least 15 % | 80.4 | 75.0 | 84.8 | schematic |
-| `lock_typical`, `lock_corners` | `loop.locked` | 1 | 0 | 0 | 0 | schematic, missed |
-| `static_phase_error` | `loop.phase_error_ps` | at most 40 ps | not accepted (10.8) | not accepted (3.6) | not accepted (1.4) | schematic, missed |
-| `power` | `loop.power_mw` | at most 20 mW, tt | 6.87 | 5.57 | 8.85 | schematic |
-| `model_agreement` | `loop.step_error_pct` | at most 20 % | 15.4 | 16.1 | 14.5 | schematic and model |
-| `bandwidth_low` | `model.bw_min_mhz` | at least 1.5 MHz | 2.36 | 2.13 | 3.57 | model |
-| `bandwidth_high` | `model.bw_max_mhz` | at most 4 MHz | 2.87 | 2.58 | 3.94 | model |
-| `phase_margin` | `model.pm_min_deg` | at least 50 deg | 61.3 | 63.1 | 58.5 | model |
-| `jitter` | `model.jitter_ps`, an estimate from `.noise` and the ISF | at most 10 ps, tt | 3.45 | 3.91 | 3.21 | model and schematic |
+| `lock_typical`, `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | schematic (the specification's two runs) |
+| `static_phase_error` | `loop.phase_error_ps` | at most 40 ps | 10.74 | 5.41 | 1.73 | schematic, accepted with drifts of 0.93, 1.65 and 1.38 ps against 2 ps |
+| `power` | `loop.power_mw` | at most 20 mW, tt | 7.02 | 5.71 | 9.02 | schematic |
+| `model_agreement` | `loop.step_error_pct` | at most 20 % | 3.6 | 4.3 | 2.7 | schematic and model |
+| `bandwidth_low` | `model.bw_min_mhz` | at least 1.5 MHz | 1.93 | 1.75 | 2.86 | model |
+| `bandwidth_high` | `model.bw_max_mhz` | at most 4 MHz | 2.31 | 2.09 | 3.15 | model |
+| `phase_margin` | `model.pm_min_deg` | at least 50 deg | 60.4 | 63.0 | 58.4 | model |
+| `jitter` | `model.jitter_ps`, an estimate from `.noise` and the ISF | at most 10 ps, tt | 3.81 | 4.29 | 3.51 | model and schematic |
 | `temperature_ramp` | `model.ramp_held` | 1 | 1 | 1 | 1 | model, logic in the loop |
-| `reference_spur` (stretch) | `pump.spur_dbc` | at most -40 dBc | -74.2 | -72.0 | -74.1 | schematic |
+| `receiver_jitter` | `crc.dj_ps` | at most 4 ps | 0.016 | 0.386 | 0.305 | schematic |
+| `receiver_isf` | `crc.isf_error_pct` | at most 25 % | 11.9 | 0.06 | 3.0 | schematic |
+| `receiver_jitter_stretch` (stretch) | `crc.dj_ps` | at most 2 ps | 0.016 | 0.386 | 0.305 | schematic |
+| `phase_spacing` | `ring.spacing_error_ps`, 20 samples at tt | at most 12 ps, each | 4.2 to 15.0, one sample over | | | schematic, missed |
+| `reference_spur` (stretch) | `pump.spur_dbc` | at most -40 dBc | -74.2 | -71.9 | -73.9 | schematic |
 | `logic_reset` | `logic.unknown_outputs` | 0 | 0 | | | Icarus |
 | `logic_failures`, `logic_cases` | `logic.failures`, `logic.cases` | 0, at least 6 | 0 of 18 | | | RTL around the model |
-| `pump_static_error` (project) | `pump.phase_error_ps` | at most 40 ps | 4.7 | 11.0 | 3.6 | schematic |
-| `pump_static_error_mismatch` (project) | the same, 20 samples | at most 40 ps, each | 5.2 to 30.1 | | | schematic |
+| `pump_static_error` (project) | `pump.phase_error_ps` | at most 40 ps | 4.6 | 10.8 | 3.7 | schematic |
+| `pump_static_error_mismatch` (project) | the same, 20 samples | at most 40 ps, each | 4.6 to 30.1 | | | schematic |
 | `receiver_duty` (project) | `receiver.duty_pct` | 45 to 55 % | 49.6 | 49.3 | 49.9 | schematic |
 | `pfd_reset_short`, `pfd_reset_long` (project) | `pfd.reset_min_ps`, `reset_max_ps` | 150 to 250 ps | 187.4, 188.2 | 244.9, 245.8 | 154.8, 155.4 | schematic |
 | `pfd_gain` (project) | `pfd.gain_ok` | 1 | 1 | 1 | 1 | schematic |
@@ -65,25 +69,25 @@ are the specification's.
 | `comparator_thresholds` (project) | `window_comparator.threshold_error_mv` | at most 3 mV | 0.89 | 0.92 | 0.92 | schematic |
 | `ring_start_up` (project) | `ring_start.start_ok`, four starts | 1 | 1 (15.8 ns) | 1 (21.1 ns) | 1 (14.0 ns) | schematic |
 
-Other figures of run S: the largest and smallest band step at 0.875 V are 7.34 and 3.11 %
-at tt, 8.15 and 3.30 % at ss and 6.55 and 2.94 % at ff, against 3.7 to 7.5 % in the plan.
-Band 8 at 0.875 V runs at 670.8, 495.2 and 953.0 MHz, a fast-cold over slow-hot ratio of
-1.92 against 1.8 in the plan. The ring takes 4.14, 3.17 and 5.42 mW and the buffers 1.63,
-1.49 and 1.77 mW. The loop product (unit pump current x R1 x fractional gain) is 0.0148,
-0.0124 and 0.0176, within 18 % of its mean. The jitter estimate at tt by source is 1.58 ps
-for the ring devices, 2.49 ps for the ring's V-to-I and bias, 1.30 ps for R1, 1.01 ps for
-R3, 0.66 ps for the pump and 0.29 ps for the receiver (`doc/phase_noise.png`). The thinnest
-margins are the ff bandwidth (3.94 against 4 MHz) and the PFD's reset window (154.8 ps at
-ff against 150 ps, 245.8 ps at ss against 250 ps).
+Other figures of run T: the largest and smallest band step at 0.875 V are 7.31 and 3.21 %
+at tt, 8.18 and 3.33 % at ss and 6.56 and 2.98 % at ff, against 3.7 to 7.5 % in the plan.
+Band 8 at 0.875 V runs at 670.4, 495.1 and 953.1 MHz, a fast-cold over slow-hot ratio of
+1.93 against 1.8 in the plan. The ring takes 4.14, 3.18 and 5.45 mW and the buffers 1.78,
+1.62 and 1.95 mW. The model's pump gain, taken through the PFD, is 0.82 of the pump's dc
+current at tt. The receiver's random jitter estimate, from `.noise` at the crossing and the
+ISF over 10 kHz to 10 GHz with no loop filtering, is 1.25, 1.38 and 1.03 ps; its common-mode
+ISF is plotted in `doc/receiver_isf.png`. The thinnest margins are the ff drift of the static
+phase error run (1.38 against 2 ps), the PFD's reset window (154.8 ps at ff against 150 ps,
+245.8 ps at ss against 250 ps) and the ss bandwidth (1.75 against 1.5 MHz).
 
 The runs:
 
 | Run | What | When |
 |---|---|---|
-| S | `bash .ci/run` (`make check`) on a clean clone of commit e52d7ee; every table figure above | 2026-12-21, 74 min on 8 cores |
-| C | `bash .ci/run` on a clean clone of commit 563ee92, which adds the vco bench's longer time-out and the lock rows on the pending list: SIGNOFF OPEN, exit 0, the same figures as run S. Later commits change documents and fold the three copies of the ngspice runner into `traclk/ngspice.py`, checked by the tests and a run of each caller on a small deck, not by another CI run | 2026-12-21, 64 min on 8 cores |
-| M | `signoff sim signoff/traclk.toml model --corner tt,ss,ff -j 3`, the same figures as run S, and the ramp table of `doc/control_logic.md` | 2026-12-21 |
-| G | `signoff sim signoff/traclk.toml logic --corner tt`, the case table of `doc/control_logic.md` | 2026-12-21 |
+| T | `bash .ci/run` (`make check`) on a clean clone of commit 7957c40; every table figure above. The next commit takes the static phase error row off `signoff/pending` and changes documents only | 2026-12-21, 71 min on 8 cores |
+| L | `signoff sim signoff/traclk.toml loop --corner tt`, `--corner ss` and `--corner ff`, with the second attempt at the lock rows and the earlier phase buffers (`doc/notes/loop-lock-method-miss.md`) | 2026-12-21 |
+| R | `signoff sim signoff/traclk.toml ring --corner tt --samples 20 -j 1`, before and after the phase buffers changed (`doc/notes/phase_buffers-mismatch.md`) | 2026-12-21 |
+| S | `bash .ci/run` on a clean clone of commit e52d7ee, the previous cells and loop method | 2026-12-21, 74 min on 8 cores |
 | F | `make loop-full CORNER=tt`, the whole transistor loop at N = 16 for 2 us | 2026-12-20, first cells |
 
 Run F was made on the first cells, before the V-to-I rework, the pump rework and the plate
@@ -91,15 +95,12 @@ holds. It locked with 20.4 ps of static phase error and 6.40 mW, and its phase e
 plotted in `doc/lock_transient.png` (made by `doc/plots/lock_transient.py` from the run's
 `edges.txt`). It is kept as a record of the method and has not been repeated on these cells.
 
-The lock rows are missed in run S for two reasons, found by reading the runs' edge files.
-The step run's error lags the model's by up to 16 ps beyond the 100 ps margin at cycles 3 to
-5 (6 ps at ff), because the model takes the pump gain from the pump's dc current while
-through the PFD the pump delivers 16 to 17 % less charge for each picosecond of offset. The
-static phase error run starts from the settling run's state and within 10 cycles moves by
-13 ps at tt to its own equilibrium, where cycles 11 to 20 hold within 0.5 ps (+10.8 ps), so
-the first ten cycles differ from the last ten by 5.25 ps against the 2 ps allowed. Every
-other part of lock held at every corner. These rows were met under the first loop's method,
-which the review of the first loop found unsound, and stand in `signoff/pending`.
+The lock rows were missed in run S and met in run T after two changes to the loop model
+and the settling run (`doc/notes/loop-lock-method-miss.md`): the model takes its pump gain
+through the PFD, and the settling run's feedback edge follows the divider's own. In run L,
+with the earlier phase buffers, the static phase error run drifted by -3.87 ps at tt and
+2.49 ps at ff and was not accepted there; the cause of that start transient was not found,
+and the ff drift of run T (1.38 ps) leaves little margin.
 
 ### Not met or not built
 
@@ -131,6 +132,9 @@ the other tools are on the path, and runs `make check`.
 | `make test` | The tests of the measurement, fit, noise and deck code (`tests/`) |
 | `make vco`, `make loop`, `make model CORNER=ss` | One bench at one corner through `signoff sim` |
 | `make logic` | The logic bench |
+| `make ring` | The ring bench at one corner with the row's 20 mismatch samples, about 45 minutes of CPU |
+| `make crc CORNER=ss TEMP=-40` | The crc bench at a chosen corner and temperature |
+| `make isf CORNER=ss TEMP=-40` | The receiver's ISF at a chosen corner and temperature, printed and plotted in `build/receiver_isf.png` |
 | `make budget` | The model bench at tt and a plot of the phase noise estimate by source in `build/phase_noise.png` |
 | `make loop-full CORNER=tt` | The whole transistor loop for 2 us, about an hour a corner, from `benches/loop_full.toml` |
 
@@ -146,7 +150,7 @@ at tt.
 | `charge_pump` | `up upb dn dnb code4..code0 preset vmid ibias vctrl vrep vdd vss` | Current-steering pump, unit 1.67 uA, unity-gain replica buffer, preset to vmid |
 | `loop_filter` | `vctrl vtune vss` | R1 18 kohm and C1 20 pF, C2 0.3 pF, R3 10 kohm and C3 0.2 pF |
 | `ring_vco` | `vtune band3..band0 ibias en r0..r7 vdd vss` | Four-stage ring, V-to-I, 4-bit band bank (band 15 fastest) with off plates held at mid-supply |
-| `phase_buffers` | `r0..r7 ck0..ck7 vdd vss` | Inverter chains with equal loads on every phase |
+| `phase_buffers` | `r0..r7 ck0..ck7 vdd vss` | Three inverters from the opposite ring node to each phase, equal loads on every phase |
 | `divider` | `clk ratio4..ratio0 fb vdd vss` | Four TSPC 2/3 cells with range extension, ratio 8 to 31 |
 | `bias` | `en ibias_pump ibias_ring vdd vss` | Beta multiplier and supply-over-resistor references |
 | `window_comparator` | `vrep clk mode lo hi vmid vdd vss` | Two clocked comparators, res_high_po ladder and tap select |
@@ -167,6 +171,8 @@ first. Benches load each phase with 50 fF and one `sky130_fd_sc_hd__inv_1`.
 | `model` | Fits the loop model to the cells at the corner, then the linear loop at N = 12 to 16, the temperature ramps with the logic in the loop and the jitter estimate | `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg`, `ramp_held`, `jitter_ps` |
 | `logic` | The reset test, the RTL testbench, the synthesis and 18 closed-loop cases of the logic around the model | `unknown_outputs`, `failures`, `cases` |
 | `pump` | The PFD driving the pump in lock at vctrl of 0.55, 0.875 and 1.20 V (scaled with vdd), and 20 mismatch samples at tt | `phase_error_ps`, `spur_dbc` |
+| `ring` | Ring, buffers, divider and bias at 800 MHz, at the band that the logic's search keeps for N = 16 and the vtune found in the same run, 20 mismatch samples at tt | `spacing_error_ps` |
+| `crc` | The receiver driven from the board's sine and loaded by the PFD and the comparators: its common-mode ISF from paired kicks, the jitter of a 1 MHz tone of 8 mV rms, and a random jitter estimate from `.noise` and the ISF | `dj_ps`, `isf_error_pct` |
 | `receiver`, `pfd`, `divider`, `charge_pump`, `bias`, `window_comparator` | One deck a block under `benches/blocks/` | the block rows of the table |
 
 The loop bench starts every run at N = 16 from the preset band and code with the reference
@@ -179,13 +185,16 @@ feedback's at the PFD. It runs, in parallel and one thread each:
    and drifts by less than that over its window.
 2. The settling run: 2.4 us from the preset with the first feedback edge 1 ns late, the ring,
    buffers and divider replaced by a phase integrator fitted to the ring measured in the same
-   bench. The mean of its last 10 cycles must lie within 2 ps of the 10 before
+   bench. Its feedback edge is drawn through the 10, 30, 50, 70 and 90 % crossings of the
+   divider's own output edge, measured in a 70 ns open-loop run of every block on
+   transistors. The mean of its last 10 cycles must lie within 2 ps of the 10 before
    (`settle_drift_ps`).
 3. The step run: 20 cycles on transistors from the searched lock voltage with the feedback
    1 ns late. Every feedback period must hold 16 ring cycles, the late edge must pump vctrl
    up and the early edges of the overshoot pump it down, and the error must stay within the
    model's envelope from the same start plus 100 ps. The same cycles give `step_error_pct`
-   against the model (`model`'s `step_response`).
+   against the model (`model`'s `step_response`), whose pump gain is the charge per
+   picosecond of offset that the pump delivers through the PFD, measured at the corner.
 4. The static phase error run: 20 cycles on transistors from the settling run's final filter
    voltages and phase offset at the searched lock voltage. `phase_error_ps` is the size of
    the mean of cycles 11 to 20, accepted only when it is within 2 ps of the mean of cycles 1
@@ -197,23 +206,19 @@ static phase error run locked, and the step run passed.
 
 ## Run time
 
-Wall and CPU times of run S, where every bench ran beside the others on 8 cores, so the
+Wall and CPU times of run T, where every bench ran beside the others on 8 cores, so the
 benches that start their own parallel runs loaded the machine to 10 to 18 threads at first:
 
 | Bench | tt | ss | ff | Limit (`minutes`) |
 |---|---|---|---|---|
-| `loop`, wall | 69 min | 69 min | 72 min | 100 |
-| `loop`, CPU of prelim, search, settling, step and static phase error runs | 302, 400, 1430, 1215, 1114 s | 242, 1202, 1468, 1110, 1090 s | 370, 852, 1448, 1249, 1156 s | |
-| `model`, wall | 25 min | 24 min | 32 min | 45 |
-| `vco`, wall | 15 min | 14 min | 26 min | 45 |
-| `pump`, wall a run | 9 min | 8 min | 14 min | 30 |
-| `logic`, wall | 9 min | | | 30 |
-| block decks, wall | 2 to 6 min | 2 to 5 min | 2 to 6 min | 30 |
+| `loop`, wall | 59 min | 56 min | 68 min | 100 |
+| `loop`, CPU of prelim, feedback edge, search, settling, step and static phase error runs | 187, 174, 297, 1041, 954, 996 s | 148, 156, 824, 1021, 942, 960 s | 239, 204, 1604, 1061, 1046, 1086 s | |
+| `ring`, CPU a sample | 85 to 175 s (run R) | | | 10 a sample |
+| `crc`, CPU, in runs of its own outside run T | 234 s | 235 s | 261 s | 30 |
 
-The loop bench's critical path is the settling run followed by the static phase error run,
-about 2,500 s of CPU, which grew by about 40 % under the load of run S. Run S took 74 minutes
-in all, over the specification's aim of 30. The transistor runs cost about 2.8 s of CPU a
-nanosecond at 50 points a nanosecond under that load.
+The loop bench's critical path is the search, then the settling run's wait for it, then the
+static phase error run. The search took 5 runs at ff, 3 at ss and 1 at tt, which made ff the
+longest corner. Run T took 71 minutes in all, over the specification's aim of 30.
 
 ## How the loop was closed
 

@@ -42,3 +42,7 @@ Two runs were made at tt (`signoff sim signoff/traclk.toml loop --corner tt`, sc
 The step rows now pass. The model's errors at cycles 1 to 4 are 851, 686, 536 and 405 ps against 869, 714, 566 and 430 ps from the transistors, and the two agree within 31 ps over the 20 cycles. The settling run now ends 11.4 ps later than before, and its feedback edge at the PFD crosses every level from 10 to 90 % within 2.2 ps of the transistor loop's.
 
 The static phase error row is still not accepted. Started from +8.8 ps, the transistor loop falls to +1.2 ps by cycle 12 and turns back up, as from -2.5 ps in run C it rose to +11.0 ps and turned back down. Taken together as a linear response, the two runs give an equilibrium of about 4.7 ps and a response to the starting offset of -0.89 at cycle 12, where the model gives -0.11. The first cycle of every such run also moves vctrl down by 60 to 90 uV more than the next cycle does at about the same error, 1.1 to 1.6 fC, and L2 showed that this does not come from the pump's internal state. The residual is therefore a start transient of the transistor run that the settling run does not share. Its source has not been found. The likely ones are the PFD's first operation after its idle initial condition and the ring's state, which is taken from the open-loop search. In every run so far the static phase error lies between 1 and 11 ps, well inside 40 ps and the 28 ps budget, but the 2 ps acceptance is not met and the row stays missed. The ss and ff corners were not run in this attempt.
+
+## Result
+
+Run T of the README (`bash .ci/run` on a clean clone, after the phase buffers were changed to three inverters from the opposite ring node) met all three rows at every corner: `locked` = 1, and the static phase error run was accepted with 10.74, 5.41 and 1.73 ps at tt, ss and ff and drifts of 0.93, 1.65 and 1.38 ps. The step run stayed inside the envelope with `step_error_pct` of 3.6, 4.3 and 2.7 %. With the earlier buffers the same code gave drifts of -3.87 ps at tt and 2.49 ps at ff (runs L1 above and one at ff), so the start transient moved with the buffers' delay and was not removed by a change aimed at it. The ff drift keeps only 0.6 ps of margin.
