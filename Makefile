@@ -45,8 +45,8 @@ crc:
 isf:
 	rm -rf build/isf
 	signoff sim signoff/traclk.toml crc --corner $(CORNER) $(AT) --out build/isf
-	@cat $$(dirname $$(ls build/isf/spec/crc/*/isf.csv | head -n 1))/isf.csv
-	$(PYTHON) doc/plots/receiver_isf.py $$(dirname $$(ls build/isf/spec/crc/*/isf.csv | head -n 1)) build/receiver_isf.png \
+	@run=$$(dirname $$(ls build/isf/spec/crc/*/isf.csv | head -n 1)) && cat $$run/isf.csv && \
+	$(PYTHON) doc/plots/receiver_isf.py $$run build/receiver_isf.png \
 	    "receiver ISF, crc bench, $(CORNER)$(if $(TEMP), at $(TEMP) C), schematic"
 	@echo "plot: build/receiver_isf.png"
 

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from traclk import ngspice, receiver_isf  # noqa: E402
+from traclk import kit, ngspice, receiver_isf  # noqa: E402
 from traclk.receiver_isf import ReceiverIsfError  # noqa: E402
 from traclk.waveform import check_log, SimulationError  # noqa: E402
 
@@ -134,7 +134,7 @@ def simulate(path):
 
 
 def standard_cells():
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    library = kit.cell_library()
     if not library.is_file():
         raise BenchError(f"{library} is missing")
     return f".include {library}"

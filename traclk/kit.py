@@ -7,10 +7,15 @@ from pathlib import Path
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
+def cell_library():
+    """Path of the kit's standard cell netlist."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIBRARY
+
+
 def inverter(error=RuntimeError):
     """The kit's inv_1, copied at run time, since kit files are never committed. A missing
     library or cell raises `error`, the caller's own exception class."""
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIBRARY
+    path = cell_library()
     try:
         text = path.read_text()
     except OSError as failure:
