@@ -84,7 +84,7 @@ The runs:
 
 | Run | What | When |
 |---|---|---|
-| U | `bash .ci/run` on a clean clone of commit 66ab73b on branch `candidate`, with four-inverter phase buffers and faster vco, model and loop benches on the same cells. It met `phase_spacing` (2.33 to 8.94 ps over the 20 samples) and missed `lock_corners` at ff, where the lock search found no point inside its tolerance, so neither change is in the main line (`signoff/pending`) | 2026-12-21, 102 min on 8 cores, SIGNOFF FAIL |
+| U | `bash .ci/run` on a clean clone of commit 66ab73b on branch `candidate`, with four-inverter phase buffers and faster vco, model and loop benches, the other cells as here. It met `phase_spacing` on the schematic (2.33 to 8.94 ps over the 20 samples) and missed `lock_corners` at ff, where the lock search found no point inside its tolerance, so neither change is in the main line (`signoff/pending`) | 2026-12-21, 102 min on 8 cores, SIGNOFF FAIL |
 | T | `bash .ci/run` (`make check`) on a clean clone of commit 7957c40; every table figure above. The next commit takes the static phase error row off `signoff/pending` and changes documents only | 2026-12-21, 71 min on 8 cores |
 | L | `signoff sim signoff/traclk.toml loop --corner tt`, `--corner ss` and `--corner ff`, with the second attempt at the lock rows and the earlier phase buffers (`doc/notes/loop-lock-method-miss.md`) | 2026-12-21 |
 | R | `signoff sim signoff/traclk.toml ring --corner tt --samples 20 -j 1`, before and after the phase buffers changed (`doc/notes/phase_buffers-mismatch.md`) | 2026-12-21 |
