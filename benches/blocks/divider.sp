@@ -6,19 +6,22 @@ divider block bench
 vsup vdd 0 {vdd}
 vdiv vdd_div 0 {vdd}
 
-* ring node r4 through 1 kohm, then the ck0 chain of phase_buffers
+* ring node r0 through 1 kohm, then the ck0 chain of phase_buffers
 * The chain is copied here rather than the whole cell instantiated, because the seven idle
-* phases would add a quarter to the run time. r4 falls where r0 rises, so clk keeps the
-* timing that the ratio schedule below was placed against.
-vring ring_src 0 pulse({vdd} 0 0.2n {tclk/8} {tclk/8} {3*tclk/8} {tclk})
-rring ring_src r4 1k
-xfirstp first r4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfirstn first r4 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsecondp mid first vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsecondn mid first 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xoutp clk mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xoutn clk mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* phases would add a quarter to the run time.
+vring ring_src 0 pulse(0 {vdd} 0.2n {tclk/8} {tclk/8} {3*tclk/8} {tclk})
+rring ring_src r0 1k
+xfirstp first r0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfirstn first r0 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsecondp second first vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsecondn second first 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xthirdp third second vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xthirdn third second 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xoutp clk third vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xoutn clk third 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cwire_first first 0 1f
+cwire_second second 0 1f
+cwire_third third 0 1f
 cwire_clk clk 0 4f
 
 * phase load of ck0, as on every phase
