@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Phase spacing bench: ring_vco and phase_buffers at 800 MHz with their loop loads, one
-mismatch sample a run, at the band and vtune that the loop would use."""
+mismatch sample a run, at the band that the loop would use."""
 
 import os
 import resource
@@ -17,19 +17,31 @@ from traclk.ngspice import Session, SessionError  # noqa: E402
 
 RATIO = 16
 TARGET_HZ = RATIO * fit.REFERENCE_HZ
-FREQUENCY_TOLERANCE = 1e-3
-SEARCH_STEPS = 6
+
+# band readings at the edges of the narrow window
 SEARCH_CYCLES = 6
 SEARCH_SKIP = 3
 SEARCH_STEPS_PER_CYCLE = 50
-# the finer step of the spacing run moves the frequency by about 0.15 %
-SPACING_TOLERANCE = 3e-3
+# a reading this far from the target is taken from its first cycles, which run up to 0.3 %
+# fast while the ring's bias settles
+QUICK_CYCLES = 3
+QUICK_SKIP = 2
+QUICK_MARGIN = 0.015
+
+# spacing run
+# the worst spacing within 0.04 ps of a run at 5 ps
+MAX_STEP = 10e-12
+FREQUENCY_TOLERANCE = 1e-3
 # the spacing still moves by 1.4 ps over the first 12 cycles from the operating point
 SETTLE_CYCLES = 16
 # one whole divider cycle, since the divider's load on ck0 changes with its state
 MEASURED_CYCLES = RATIO
-# spacing within 0.02 ps of a run at 5 ps
-MAX_STEP = 10e-12
+# vtune is corrected inside the spacing run, from the period that its first cycles tend to
+# and then from the measured cycles
+# the ring's frequency follows a step of vtune with a time constant of about three cycles
+CHECK_CYCLES = 9
+RETUNE_CYCLES = 7
+TUNE_STEPS = 3
 
 
 class BenchError(RuntimeError):
@@ -74,7 +86,7 @@ def circuit(vdd):
         ".ic " + " ".join(f"v(xdivider.xcell{index}.{node})={vdd}" for index in range(4)
                           for node in ("qan", "qbn", "mon")),
         "* a path to ground for the divider's dynamic nodes in the operating point",
-        ".options method=trap rshunt=1e12",
+        ".options method=trap rshunt=1e12 klu",
     ]
     return "\n".join(lines)
 
@@ -100,33 +112,72 @@ class Ring:
         except SessionError as error:
             raise BenchError(str(error)) from None
         self.measured = {}
+        self.runs = 0
+        self.setting = ""
 
-    def run(self, band, vtune, stop, step, vectors):
-        """One transient from the operating point, returning time and the named vectors."""
-        commands = [f"alter vband{bit} dc = {self.vdd if band >> bit & 1 else 0}" for bit in (3, 2, 1, 0)]
-        commands += [f"alter vtune dc = {vtune:.6f}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
+    def command(self, text):
         try:
-            for command in commands:
-                self.session.command(command)
-            data = [self.session.vector("time")] + [self.session.vector(name) for name in vectors]
-            self.session.command("destroy all")
+            self.session.command(text)
         except SessionError as error:
-            raise BenchError(f"band {band} at {vtune:.4f} V: {error}") from None
-        return data
+            raise BenchError(f"{self.setting}: {error}") from None
+
+    def start(self, band, vtune, step, stop, pause):
+        """A transient from the operating point, held at `pause`. A resumed transient is always
+        held again before its stop time, since ngspice aborted a resumed run that reached it."""
+        self.setting = f"band {band} at {vtune:.4f} V"
+        for bit in (3, 2, 1, 0):
+            self.command(f"alter vband{bit} dc = {self.vdd if band >> bit & 1 else 0}")
+        self.command(f"alter vtune dc = {vtune:.6f}")
+        self.command(f"stop when time > {pause:.6g}")
+        self.command(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
+        self.runs += 1
+
+    def resume(self, pause):
+        self.command("delete all")
+        self.command(f"stop when time > {pause:.6g}")
+        self.command("resume")
+
+    def tune(self, vtune):
+        self.setting += f", then {vtune:.4f} V"
+        self.command(f"alter vtune dc = {vtune:.6f}")
+
+    def read(self, vectors):
+        try:
+            return [self.session.vector("time")] + [self.session.vector(name) for name in vectors]
+        except SessionError as error:
+            raise BenchError(f"{self.setting}: {error}") from None
+
+    def end(self):
+        self.command("delete all")
+        self.command("destroy all")
 
     def frequency(self, band, vtune, guess=TARGET_HZ, retry=True):
         key = (band, round(vtune, 6))
-        if key not in self.measured:
-            step = 1 / (guess * SEARCH_STEPS_PER_CYCLE)
-            stop = (SEARCH_SKIP + SEARCH_CYCLES + 1) / guess
-            time, clock = self.run(band, vtune, stop, step, ["v(ck0)"])
-            try:
-                self.measured[key] = measure.frequency(time, clock, self.vdd / 2, skip=SEARCH_SKIP)
-            except ValueError as error:
-                # a band far below the target runs once more, three times as long
-                if retry and "too few" in str(error):
-                    return self.frequency(band, vtune, guess / 3, retry=False)
-                raise BenchError(f"band {band} at {vtune:.4f} V: {error}") from None
+        if key in self.measured:
+            return self.measured[key]
+        step = 1 / (guess * SEARCH_STEPS_PER_CYCLE)
+        self.start(band, vtune, step, (SEARCH_SKIP + SEARCH_CYCLES + 2) / guess,
+                   pause=(QUICK_SKIP + QUICK_CYCLES + 1) / guess)
+        time, clock = self.read(["v(ck0)"])
+        try:
+            quick = measure.frequency(time, clock, self.vdd / 2, skip=QUICK_SKIP)
+        except ValueError:
+            quick = None
+        if quick is not None and abs(np.log(quick / TARGET_HZ)) > QUICK_MARGIN:
+            self.end()
+            self.measured[key] = quick
+            return quick
+
+        self.resume(pause=(SEARCH_SKIP + SEARCH_CYCLES + 1) / guess)
+        time, clock = self.read(["v(ck0)"])
+        self.end()
+        try:
+            self.measured[key] = measure.frequency(time, clock, self.vdd / 2, skip=SEARCH_SKIP)
+        except ValueError as error:
+            # a band far below the target runs once more, three times as long
+            if retry and "too few" in str(error):
+                return self.frequency(band, vtune, guess / 3, retry=False)
+            raise BenchError(f"band {band} at {vtune:.4f} V: {error}") from None
         return self.measured[key]
 
 
@@ -145,24 +196,71 @@ def search_band(ring, vdd):
     return fit.band_search(reading)
 
 
-def lock_vtune(ring, band, vdd):
-    """vtune at which the band runs at 800 MHz, by secant steps on the log of frequency."""
-    points = sorted((vtune, ring.frequency(band, vtune)) for (other, vtune) in ring.measured if other == band)
+def lock_estimate(ring, band, vdd):
+    """vtune at 800 MHz by a secant through the band's two readings nearest the target."""
+    points = [(vtune, ring.frequency(band, vtune)) for (other, vtune) in list(ring.measured) if other == band]
     if len(points) < 2:
         centre = fit.VCENTER * fit.scale(vdd)
-        points = sorted(points + [(centre, ring.frequency(band, centre))])
-    for _ in range(SEARCH_STEPS):
-        nearest = sorted(points, key=lambda point: abs(np.log(point[1] / TARGET_HZ)))[:2]
-        (v1, f1), (v2, f2) = nearest
-        if abs(f1 / TARGET_HZ - 1) < FREQUENCY_TOLERANCE:
-            return v1, f1
-        if f1 == f2:
-            raise BenchError(f"band {band} runs at {f1 / 1e6:.2f} MHz at both {v1:.4f} and {v2:.4f} V")
-        vtune = v1 + (np.log(TARGET_HZ) - np.log(f1)) * (v2 - v1) / (np.log(f2) - np.log(f1))
-        vtune = float(np.clip(vtune, 0.0, vdd))
-        points.append((vtune, ring.frequency(band, vtune)))
-    raise BenchError(f"band {band}: no vtune within {FREQUENCY_TOLERANCE:.1%} of {TARGET_HZ / 1e6:g} MHz "
-                     f"after {SEARCH_STEPS} steps, nearest {nearest[0][1] / 1e6:.3f} MHz at {nearest[0][0]:.4f} V")
+        points.append((centre, ring.frequency(band, centre)))
+    try:
+        vtune, slope = spacing.secant_vtune(points, TARGET_HZ)
+    except spacing.SpacingError as fault:
+        raise BenchError(f"band {band}: {fault}") from None
+    return float(np.clip(vtune, 0.0, vdd)), slope
+
+
+def spacing_run(ring, band, vtune, slope, vdd):
+    """The run whose last divider cycle gives the spacing. vtune is corrected inside it until
+    the measured cycles run within FREQUENCY_TOLERANCE of 800 MHz, and the measured cycles
+    start at least SETTLE_CYCLES after the operating point and RETUNE_CYCLES after the last
+    correction."""
+    period = 1 / TARGET_HZ
+    window = (MEASURED_CYCLES + 1.5) * period
+    longest = (SETTLE_CYCLES + TUNE_STEPS * RETUNE_CYCLES + 1) * period + (TUNE_STEPS + 1) * window
+    phases = range(spacing.PHASES)
+    names = [f"v(ck{phase})" for phase in phases] + [f"v(r{phase})" for phase in phases] + ["v(fb)"]
+    tunes = []
+
+    def retune(frequency, now):
+        nonlocal vtune
+        if len(tunes) == TUNE_STEPS:
+            raise BenchError(f"{ring.setting}: {frequency / 1e6:.3f} MHz after {TUNE_STEPS} corrections of vtune, "
+                             f"over {FREQUENCY_TOLERANCE:.1%} from {TARGET_HZ / 1e6:g} MHz")
+        vtune = float(np.clip(vtune + np.log(TARGET_HZ / frequency) / slope, 0.0, vdd))
+        ring.tune(vtune)
+        tunes.append(now)
+        return now + RETUNE_CYCLES * period
+
+    # first correction, from the period that the first cycles tend to
+    ring.start(band, vtune, MAX_STEP, longest, pause=CHECK_CYCLES * period)
+    time, clock = ring.read(["v(ck0)"])
+    periods = np.diff(measure.crossings(time, clock, vdd / 2))[2:]
+    try:
+        first = 1 / spacing.settled_period(periods)
+    except spacing.SpacingError as fault:
+        raise BenchError(f"{ring.setting}: {fault}") from None
+    begin = SETTLE_CYCLES * period
+    if abs(first / TARGET_HZ - 1) > FREQUENCY_TOLERANCE / 2:
+        begin = max(begin, retune(first, time[-1]))
+
+    # measured cycles, corrected again while they miss the tolerance
+    while True:
+        ring.resume(pause=begin + window)
+        time, *waves = ring.read(names)
+        clocks, nodes = waves[:8], waves[8:16]
+        try:
+            edges = spacing.phase_edges(time, clocks, vdd / 2, start=begin)
+            deviations, measured_period = spacing.spacing(edges, cycles=MEASURED_CYCLES)
+        except spacing.SpacingError as fault:
+            raise BenchError(f"{ring.setting}: {fault}") from None
+        frequency = 1 / measured_period
+        if abs(frequency / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE:
+            break
+        begin = retune(frequency, time[-1])
+    ring.end()
+    return {"time": time, "clocks": clocks, "nodes": nodes, "feedback": waves[16], "begin": begin,
+            "edges": edges, "deviations": deviations, "period": measured_period, "vtune": vtune,
+            "extrapolated_mhz": first / 1e6, "tunes": len(tunes)}
 
 
 def cpu_seconds():
@@ -176,35 +274,25 @@ def main():
     ring = Ring(env)
 
     band = search_band(ring, vdd)
-    vtune, found = lock_vtune(ring, band, vdd)
+    estimate, slope = lock_estimate(ring, band, vdd)
     searched = cpu_seconds()
+    readings = ring.runs
 
-    period = 1 / found
-    stop = (SETTLE_CYCLES + MEASURED_CYCLES + 1) * period
-    phases = range(spacing.PHASES)
-    names = [f"v(ck{phase})" for phase in phases] + [f"v(r{phase})" for phase in phases] + ["v(fb)"]
-    time, *waves = ring.run(band, vtune, stop, MAX_STEP, names)
-    clocks, nodes, feedback = waves[:8], waves[8:16], waves[16]
-    start = SETTLE_CYCLES * period
+    run = spacing_run(ring, band, estimate, slope, vdd)
+    deviations, measured_period, vtune = run["deviations"], run["period"], run["vtune"]
     try:
-        edges = spacing.phase_edges(time, clocks, vdd / 2, start=start)
-        deviations, measured_period = spacing.spacing(edges, cycles=MEASURED_CYCLES)
         error, cycle, pair = spacing.worst(deviations)
         # the ring nodes alone, and each buffer's delay, to part the stages from the buffers
-        ring_edges = spacing.phase_edges(time, nodes, vdd / 2, start=start)
+        ring_edges = spacing.phase_edges(run["time"], run["nodes"], vdd / 2, start=run["begin"])
         ring_deviations, _ = spacing.spacing(ring_edges, cycles=MEASURED_CYCLES)
         ring_error = spacing.worst(ring_deviations)[0]
-        delays = np.array([np.mean([clock[clock > node][0] - node for node in ring_edges[phase][:-2]])
-                           for phase, clock in enumerate(edges)])
+        delays = spacing.buffer_delays(ring_edges, run["edges"])
     except spacing.SpacingError as fault:
-        raise BenchError(f"band {band} at {vtune:.4f} V: {fault}") from None
+        raise BenchError(f"{ring.setting}: {fault}") from None
     mean_pair = deviations.mean(axis=0)
-    divided = measure.crossings(time, feedback, vdd / 2)
+    divided = measure.crossings(run["time"], run["feedback"], vdd / 2)
     if len(divided) == 0:
-        raise BenchError(f"band {band} at {vtune:.4f} V: no divider output edge in {stop * 1e9:.1f} ns")
-    if abs(1 / (measured_period * TARGET_HZ) - 1) > SPACING_TOLERANCE:
-        raise BenchError(f"band {band} at {vtune:.4f} V runs at {1e-6 / measured_period:.3f} MHz in the "
-                         f"spacing run, over {SPACING_TOLERANCE:.1%} from {TARGET_HZ / 1e6:g} MHz")
+        raise BenchError(f"{ring.setting}: no divider output edge in {run['time'][-1] * 1e9:.1f} ns")
 
     figures = [
         ("spacing_error_ps", error * 1e12, 4),
@@ -215,13 +303,16 @@ def main():
         ("vtune_v", vtune, 5),
         ("lock_offset_mv", (vtune - fit.VCENTER * fit.scale(vdd)) * 1e3, 2),
         ("frequency_mhz", 1e-6 / measured_period, 4),
-        ("search_mhz", found / 1e6, 4),
-        ("search_runs", len(ring.measured), 0),
+        ("estimate_v", estimate, 5),
+        ("extrapolated_mhz", run["extrapolated_mhz"], 4),
+        ("tune_steps", run["tunes"], 0),
+        ("search_runs", readings, 0),
         ("mean_error_ps", float(np.abs(mean_pair).max()) * 1e12, 4),
         ("ring_error_ps", ring_error * 1e12, 4),
         ("buffer_delay_ps", float(delays.mean()) * 1e12, 3),
         ("buffer_sigma_ps", float(delays.std(ddof=1)) * 1e12, 4),
         ("feedback_edges", len(divided), 0),
+        ("measured_from_ns", run["begin"] * 1e9, 3),
         ("cycle_spread_ps", float((deviations.max(axis=0) - deviations.min(axis=0)).max()) * 1e12, 4),
         ("search_cpu_s", searched, 1),
         ("cpu_s", cpu_seconds(), 1),

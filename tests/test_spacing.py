@@ -150,3 +150,114 @@ def test_period_is_the_mean_over_the_cycles_taken():
     assert error == pytest.approx(20e-12, abs=0.1e-12)
     assert pair == 7
     assert deviations[:, :7] == pytest.approx(np.zeros((8, 7)), abs=0.1e-12)
+
+
+# buffer delays
+
+def ring_and_clocks(delays, cycles=6):
+    nodes = [np.arange(cycles) * PERIOD + k * PERIOD / 8 for k in range(8)]
+    clocks = [edges + delays[k] for k, edges in enumerate(nodes)]
+    return nodes, clocks
+
+
+def test_buffer_delays_known():
+    delays = [200e-12 + k * 1e-12 for k in range(8)]
+    found = spacing.buffer_delays(*ring_and_clocks(delays))
+    assert found == pytest.approx(delays, abs=1e-16)
+
+
+def test_buffer_delays_skip_node_edge_with_no_clock_edge():
+    nodes, clocks = ring_and_clocks([150e-12] * 8)
+    clocks[3] = clocks[3][:-1]
+    assert spacing.buffer_delays(nodes, clocks)[3] == pytest.approx(150e-12, abs=1e-16)
+
+
+def test_buffer_delays_clock_before_node_is_not_a_negative_delay():
+    # a clock 100 ps ahead of its node reads as the next edge, a period less 100 ps later
+    nodes, clocks = ring_and_clocks([-100e-12] + [100e-12] * 7)
+    found = spacing.buffer_delays(nodes, clocks)
+    assert found[0] == pytest.approx(PERIOD - 100e-12, abs=1e-16)
+    assert found[1] == pytest.approx(100e-12, abs=1e-16)
+
+
+def test_buffer_delays_fail_without_following_clock():
+    nodes, clocks = ring_and_clocks([100e-12] * 8)
+    clocks[6] = clocks[6] - 2 * PERIOD * 10
+    with pytest.raises(spacing.SpacingError, match="ck6"):
+        spacing.buffer_delays(nodes, clocks)
+    with pytest.raises(spacing.SpacingError, match="7 phases"):
+        spacing.buffer_delays(nodes, clocks[:7])
+    nodes[2] = nodes[2][:1]
+    with pytest.raises(spacing.SpacingError, match="r2"):
+        spacing.buffer_delays(nodes, ring_and_clocks([100e-12] * 8)[1])
+
+
+# settled period
+
+def settling(final, first_offset, ratio, count=9):
+    return final - first_offset * ratio ** np.arange(count)
+
+
+def test_settled_period_geometric_from_below_and_above():
+    for offset in (5e-12, -5e-12):
+        periods = settling(PERIOD, offset, 0.72)
+        assert spacing.settled_period(periods) == pytest.approx(PERIOD, abs=1e-18)
+        # the last block alone is off by the part still to come
+        assert abs(periods[-3:].mean() - PERIOD) > 0.02e-12
+
+
+def test_settled_period_uses_the_last_whole_blocks():
+    periods = np.concatenate(([2 * PERIOD], settling(PERIOD, 3e-12, 0.7)))
+    assert spacing.settled_period(periods) == pytest.approx(PERIOD, abs=1e-18)
+
+
+def test_settled_period_of_settled_or_noisy_run_is_last_block():
+    assert spacing.settled_period(np.full(9, PERIOD)) == pytest.approx(PERIOD)
+    noisy = PERIOD + np.array([1, -1, 1, -1, 1, -1, 1, -1, 1]) * 0.01e-12
+    assert spacing.settled_period(noisy) == pytest.approx(noisy[-3:].mean())
+    # blocks that close in too slowly are not extrapolated
+    slow = settling(PERIOD, 3e-12, 0.95)
+    assert spacing.settled_period(slow) == pytest.approx(slow[-3:].mean())
+
+
+def test_settled_period_fails_on_bad_input():
+    with pytest.raises(spacing.SpacingError, match="at least 3"):
+        spacing.settled_period([PERIOD, PERIOD])
+    with pytest.raises(spacing.SpacingError, match="finite"):
+        spacing.settled_period([PERIOD, np.nan, PERIOD, PERIOD])
+    with pytest.raises(spacing.SpacingError, match="positive"):
+        spacing.settled_period([PERIOD, -PERIOD, PERIOD, PERIOD])
+
+
+# secant for vtune
+
+def exponential_ring(vtune, hz=800e6, gain=0.5, centre=0.9):
+    return hz * np.exp(gain * (vtune - centre))
+
+
+def test_secant_vtune_on_exponential_is_exact():
+    points = [(v, exponential_ring(v)) for v in (0.795, 0.955)]
+    vtune, slope = spacing.secant_vtune(points, 800e6)
+    assert vtune == pytest.approx(0.9, abs=1e-9)
+    assert slope == pytest.approx(0.5, rel=1e-9)
+
+
+def test_secant_vtune_takes_the_two_nearest_points_in_either_order():
+    def ring(v):
+        return exponential_ring(v) if v < 1.0 else exponential_ring(v, gain=2.0)
+
+    points = [(v, ring(v)) for v in (0.85, 0.95, 1.2)]
+    for order in (points, points[::-1]):
+        vtune, slope = spacing.secant_vtune(order, 800e6)
+        assert (vtune, slope) == (pytest.approx(0.9, abs=1e-9), pytest.approx(0.5, rel=1e-9))
+
+
+def test_secant_vtune_fails_without_a_rising_secant():
+    with pytest.raises(spacing.SpacingError, match="2 needed"):
+        spacing.secant_vtune([(0.9, 800e6)], 800e6)
+    with pytest.raises(spacing.SpacingError, match="no secant"):
+        spacing.secant_vtune([(0.8, 790e6), (0.9, 790e6)], 800e6)
+    with pytest.raises(spacing.SpacingError, match="falls"):
+        spacing.secant_vtune([(0.8, 810e6), (0.9, 790e6)], 800e6)
+    with pytest.raises(spacing.SpacingError, match="positive"):
+        spacing.secant_vtune([(0.8, 0.0), (0.9, 790e6)], 800e6)
