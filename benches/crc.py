@@ -94,7 +94,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 """
 
 
-def deck(path, title, header, netlist, body, control, sparse=False):
+def deck(path, title, header, netlist, body, control, solver):
     # a loose trtol holds every step at the fixed step; at ff, -40 C the truncation check cut
     # steps in some cycles and not in others, which moved the edges by up to 0.07 ps
     path.write_text("\n".join([
@@ -102,7 +102,7 @@ def deck(path, title, header, netlist, body, control, sparse=False):
         f".include {header}",
         f".include {netlist}",
         body,
-        ".options method=trap trtol=50" + (" sparse" if sparse else ""),
+        f".options method=trap trtol=50 {solver}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -173,7 +173,7 @@ def main():
         f"wrdata {waves} v(out) v(xdut.amp)",
     ]
     cpu = simulate(deck(work / "crc_tran.sp", "receiver common-mode kicks and tone", header, netlist,
-                        body, control))
+                        body, control, "klu"))
 
     spectra = []
     control = []
@@ -189,8 +189,9 @@ def main():
             f"wrdata {spectrum} inoise_spectrum",
             "destroy all",
         ]
+    # klu breaks .noise
     cpu += simulate(deck(work / "crc_noise.sp", "receiver input noise at the crossing", header, netlist,
-                         body, control, sparse=True))
+                         body, control, "sparse"))
     measure(work, vdd, spans, kick_cycles, recovery, tone_cycles, tone_start, waves, spectra, cpu)
 
 
