@@ -21,9 +21,13 @@ def main():
         raise ValueError("SIGNOFF_DIR is not set; run this script through signoff")
     folder = Path(folder)
 
-    kvco = spur.read_figures(folder / "ring.txt").get("kvco_hz_per_v")
-    if kvco is None:
-        raise ValueError(f"{folder / 'ring.txt'}: no kvco_hz_per_v")
+    # a mismatch sample runs no ring, so it gives no spur
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    kvco = None
+    if not sample:
+        kvco = spur.read_figures(folder / "ring.txt").get("kvco_hz_per_v")
+        if kvco is None:
+            raise ValueError(f"{folder / 'ring.txt'}: no kvco_hz_per_v")
 
     runs = {name: spur.lock_run(folder / file, SETTLE, CYCLES) for name, file in POINTS}
     late = spur.lock_run(folder / "lock_late.txt", SETTLE, CYCLES)
@@ -34,25 +38,27 @@ def main():
     aligned = runs["0p875"]
     gain = spur.pump_gain(aligned.charge, late.charge, late.skew - aligned.skew)
 
-    figures = [("pump_ua", gain * 1e6), ("kvco_mhz_per_v", kvco / 1e6)]
+    figures = [("pump_ua", gain * 1e6)]
+    if kvco is not None:
+        figures.append(("kvco_mhz_per_v", kvco / 1e6))
     errors, spurs = [], []
     for name, _ in POINTS:
         run = runs[name]
         # the bench's own driver skew at the pfd inputs is part of the edge times there
         error = spur.implied_error(run.charge, gain) + run.skew
         errors.append(error)
-        spurs.append(spur.spur_dbc(kvco, run.ripple, run.frequency))
         figures += [
             (f"qnet_fc_{name}", run.charge * 1e15),
             (f"error_ps_{name}", error * 1e12),
             (f"vrep_error_mv_{name}", abs(run.vrep_error) * 1e3),
             (f"ripple_uv_{name}", run.ripple * 1e6),
-            (f"spur_dbc_{name}", spurs[-1]),
         ]
-    figures += [
-        ("phase_error_ps", max(abs(error) for error in errors) * 1e12),
-        ("spur_dbc", max(spurs)),
-    ]
+        if kvco is not None:
+            spurs.append(spur.spur_dbc(kvco, run.ripple, run.frequency))
+            figures.append((f"spur_dbc_{name}", spurs[-1]))
+    figures.append(("phase_error_ps", max(abs(error) for error in errors) * 1e12))
+    if spurs:
+        figures.append(("spur_dbc", max(spurs)))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

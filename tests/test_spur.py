@@ -169,6 +169,33 @@ def test_post_script_figures(tmp_path):
     assert "phase_error_ps" not in result.stdout
 
 
+def test_post_script_sample_without_ring(tmp_path):
+    import os
+    import subprocess
+    import sys
+
+    # a mismatch sample has no ring run: the error is read, the spur left out
+    for name in ("low", "mid", "high"):
+        lock_file(tmp_path / f"lock_{name}.txt", 200e-12, 200e-12)
+    lock_file(tmp_path / "lock_mid.txt", 200e-12, 225e-12)
+    lock_file(tmp_path / "lock_late.txt", 400e-12, 225e-12, feedback_delay=200e-12)
+    root = Path(__file__).resolve().parents[1]
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_SEED"}
+    result = subprocess.run([sys.executable, str(root / "benches/pump_post.py")], capture_output=True, text=True,
+                            env={**environment, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_SEED": "7"})
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["phase_error_ps"]) == pytest.approx(25, rel=5e-3)
+    assert float(figures["error_ps_0p55"]) == pytest.approx(0, abs=0.1)
+    assert "spur_dbc" not in figures and "kvco_mhz_per_v" not in figures
+
+    # the nominal run needs the ring's gain
+    result = subprocess.run([sys.executable, str(root / "benches/pump_post.py")], capture_output=True, text=True,
+                            env={**environment, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_SEED": ""})
+    assert result.returncode != 0
+    assert "phase_error_ps" not in result.stdout
+
+
 def test_settled_charges():
     spur.check_settled([-0.52e-15, -0.53e-15, -0.52e-15, -0.525e-15])
     spur.check_settled([4.21e-15, 4.37e-15, 4.43e-15, 4.45e-15, 4.45e-15])

@@ -5,6 +5,7 @@ charge pump in lock, driven by the pfd, with the ring's gain for the reference s
 * The net charge is a tenth of each pulse's charge, so the default reltol of 1e-3 leaves it
 * wrong by up to 0.8 fC. At 1e-4, step limits of 100, 50 and 20 ps agree within 0.02 fC.
 .option reltol=1e-4
+.options klu
 
 * point: vctrl at 1.8 V, scaled with the supply
 * late: feedback delay of the pump gain run
@@ -92,6 +93,9 @@ xmux6 ck6 0 0 vdd vdd mux6 sky130_fd_sc_hd__inv_1
 xmux7 ck7 0 0 vdd vdd mux7 sky130_fd_sc_hd__inv_1
 xdivin ck0 0 0 vdd vdd divin sky130_fd_sc_hd__inv_1
 
+* 1 in a mismatch sample
+vsample sample 0 {MC_MM_SWITCH}
+
 * one edge in flight at the start; in mode 0 the held-off ring settles from it in the first
 * nanoseconds, long before the lock window. In mode 1 the period is within 1 % from the
 * second cycle, which serves the band search, and within 0.1 % after the fifth, which the
@@ -157,166 +161,170 @@ reset
 tran 5p 130n 0 100p
 wrdata lock_late.txt i(vcharge) v(vctrl) v(vrep) v(vtune) v(ref) v(fb)
 
-* ring from the tune source, clocks stopped
-alterparam late = 0
-alterparam mode = 1
-reset
-option reltol=1e-3
-op
-let vddv = v(vdd)
-let half = vddv / 2
-let vmidtune = 0.875 * vddv / 1.8
-let tuneset = vmidtune
-let guess = 350e6
+* ring from the tune source, clocks stopped; a mismatch sample skips it, since its gain
+* serves only the spur, which no sample judges
+let sample = @vsample[dc]
+if sample lt 0.5
+  alterparam late = 0
+  alterparam mode = 1
+  reset
+  option reltol=1e-3
+  op
+  let vddv = v(vdd)
+  let half = vddv / 2
+  let vmidtune = 0.875 * vddv / 1.8
+  let tuneset = vmidtune
+  let guess = 350e6
 
-* band nearest 800 MHz at mid control: band 8, jumps by the band ratio, then single steps
-* until two adjacent bands straddle 800 MHz; then the lock voltage in that band by secant
-* steps to within 1 %, and the gain 50 mV either side of it
-while phase lt 4
-  let level = floor(band / 8) * vddv
-  alter vband3 dc = $&level
-  let level = (floor(band / 4) - 2 * floor(band / 8)) * vddv
-  alter vband2 dc = $&level
-  let level = (floor(band / 2) - 2 * floor(band / 4)) * vddv
-  alter vband1 dc = $&level
-  let level = (band - 2 * floor(band / 2)) * vddv
-  alter vband0 dc = $&level
-  alter vtunedrive dc = $&tuneset
-  let freq = 0
-  let tstep = 1 / (50 * guess)
-  if phase eq 0
-    let tstop = 7 / guess
-    tran $&tstep $&tstop 0 $&tstep
-    meas tran ringa when v(ck0)=half rise=2 > /dev/null
-    meas tran ringb when v(ck0)=half rise=5 > /dev/null
-    let freq = 3 / (ringb - ringa)
-  else
-    let tstop = 8.5 / guess
-    tran $&tstep $&tstop 0 $&tstep
-    meas tran ringa when v(ck0)=half rise=6 > /dev/null
-    meas tran ringb when v(ck0)=half rise=9 > /dev/null
-    let freq = 3 / (ringb - ringa)
-  end
-  let runs = runs + 1
-  echo "ring run $&runs: band $&band, vtune $&tuneset V, $&freq Hz"
-
-  if phase eq 0
-    let direction = 1
-    if freq gt target
-      let direction = -1
+  * band nearest 800 MHz at mid control: band 8, jumps by the band ratio, then single steps
+  * until two adjacent bands straddle 800 MHz; then the lock voltage in that band by secant
+  * steps to within 1 %, and the gain 50 mV either side of it
+  while phase lt 4
+    let level = floor(band / 8) * vddv
+    alter vband3 dc = $&level
+    let level = (floor(band / 4) - 2 * floor(band / 8)) * vddv
+    alter vband2 dc = $&level
+    let level = (floor(band / 2) - 2 * floor(band / 4)) * vddv
+    alter vband1 dc = $&level
+    let level = (band - 2 * floor(band / 2)) * vddv
+    alter vband0 dc = $&level
+    alter vtunedrive dc = $&tuneset
+    let freq = 0
+    let tstep = 1 / (50 * guess)
+    if phase eq 0
+      let tstop = 7 / guess
+      tran $&tstep $&tstop 0 $&tstep
+      meas tran ringa when v(ck0)=half rise=2 > /dev/null
+      meas tran ringb when v(ck0)=half rise=5 > /dev/null
+      let freq = 3 / (ringb - ringa)
+    else
+      let tstop = 8.5 / guess
+      tran $&tstep $&tstop 0 $&tstep
+      meas tran ringa when v(ck0)=half rise=6 > /dev/null
+      meas tran ringb when v(ck0)=half rise=9 > /dev/null
+      let freq = 3 / (ringb - ringa)
     end
-    if runs gt 1
-      if abs(band - lastband) eq 1
-        if ((freq - target) * (lastfreq - target)) le 0
+    let runs = runs + 1
+    echo "ring run $&runs: band $&band, vtune $&tuneset V, $&freq Hz"
+
+    if phase eq 0
+      let direction = 1
+      if freq gt target
+        let direction = -1
+      end
+      if runs gt 1
+        if abs(band - lastband) eq 1
+          if ((freq - target) * (lastfreq - target)) le 0
+            let searching = 0
+          end
+        end
+      end
+      if searching gt 0
+        if ((band + direction) lt 0) or ((band + direction) gt 15)
           let searching = 0
         end
       end
-    end
-    if searching gt 0
-      if ((band + direction) lt 0) or ((band + direction) gt 15)
+      if runs ge 8
         let searching = 0
       end
-    end
-    if runs ge 8
-      let searching = 0
-    end
-    if searching gt 0
-      let jump = direction
-      if (runs eq 1) or (abs(band - lastband) gt 1)
-        if runs gt 1
-          let measured = exp(ln(freq / lastfreq) / (band - lastband))
-          if measured gt 1.01
-            let ratio = measured
+      if searching gt 0
+        let jump = direction
+        if (runs eq 1) or (abs(band - lastband) gt 1)
+          if runs gt 1
+            let measured = exp(ln(freq / lastfreq) / (band - lastband))
+            if measured gt 1.01
+              let ratio = measured
+            end
+          end
+          let jump = floor(ln(target / freq) / ln(ratio) + 0.5)
+          if (jump * direction) le 0
+            let jump = direction
           end
         end
-        let jump = floor(ln(target / freq) / ln(ratio) + 0.5)
-        if (jump * direction) le 0
-          let jump = direction
-        end
-      end
-      let lastband = band
-      let lastfreq = freq
-      let band = band + jump
-      if band lt 0
-        let band = 0
-      end
-      if band gt 15
-        let band = 15
-      end
-      let guess = 0.8 * freq
-      if target lt freq
-        let guess = 0.8 * target
-      end
-    else
-      let bestband = band
-      let bestfreq = freq
-      if abs(band - lastband) eq 1
-        if abs(lastfreq - target) lt abs(freq - target)
-          let bestband = lastband
-          let bestfreq = lastfreq
-        end
-      end
-      let band = bestband
-      let lasttune = vmidtune
-      let lastfreq = bestfreq
-      let tuneset = vmidtune + 0.05
-      if bestfreq gt target
-        let tuneset = vmidtune - 0.05
-      end
-      let guess = 0.8 * bestfreq
-      let phase = 1
-    end
-  else
-    if phase eq 1
-      let steps = steps + 1
-      if ((freq - lastfreq) * (tuneset - lasttune)) le 0
-        echo "ring frequency does not rise with vtune in band $&band"
-        let phase = 4
-      else
-        if (abs(freq - target) lt (0.01 * target)) or (steps ge 3)
-          let tunelock = tuneset
-        else
-          let tunelock = tuneset + (target - freq) * (tuneset - lasttune) / (freq - lastfreq)
-          if tunelock lt (0.45 * vddv / 1.8)
-            let tunelock = 0.45 * vddv / 1.8
-          end
-          if tunelock gt (1.30 * vddv / 1.8)
-            let tunelock = 1.30 * vddv / 1.8
-          end
-          if abs(tunelock - tuneset) lt 1e-4
-            let tunelock = tuneset
-          end
-        end
-        let lasttune = tuneset
+        let lastband = band
         let lastfreq = freq
-        if tunelock eq tuneset
-          let tuneset = tunelock - 0.05
-          let guess = 0.8 * target
-          let phase = 2
-        else
-          let tuneset = tunelock
+        let band = band + jump
+        if band lt 0
+          let band = 0
         end
+        if band gt 15
+          let band = 15
+        end
+        let guess = 0.8 * freq
+        if target lt freq
+          let guess = 0.8 * target
+        end
+      else
+        let bestband = band
+        let bestfreq = freq
+        if abs(band - lastband) eq 1
+          if abs(lastfreq - target) lt abs(freq - target)
+            let bestband = lastband
+            let bestfreq = lastfreq
+          end
+        end
+        let band = bestband
+        let lasttune = vmidtune
+        let lastfreq = bestfreq
+        let tuneset = vmidtune + 0.05
+        if bestfreq gt target
+          let tuneset = vmidtune - 0.05
+        end
+        let guess = 0.8 * bestfreq
+        let phase = 1
       end
     else
-      if phase eq 2
-        let flow = freq
-        let tuneset = tunelock + 0.05
-        let phase = 3
+      if phase eq 1
+        let steps = steps + 1
+        if ((freq - lastfreq) * (tuneset - lasttune)) le 0
+          echo "ring frequency does not rise with vtune in band $&band"
+          let phase = 4
+        else
+          if (abs(freq - target) lt (0.01 * target)) or (steps ge 3)
+            let tunelock = tuneset
+          else
+            let tunelock = tuneset + (target - freq) * (tuneset - lasttune) / (freq - lastfreq)
+            if tunelock lt (0.45 * vddv / 1.8)
+              let tunelock = 0.45 * vddv / 1.8
+            end
+            if tunelock gt (1.30 * vddv / 1.8)
+              let tunelock = 1.30 * vddv / 1.8
+            end
+            if abs(tunelock - tuneset) lt 1e-4
+              let tunelock = tuneset
+            end
+          end
+          let lasttune = tuneset
+          let lastfreq = freq
+          if tunelock eq tuneset
+            let tuneset = tunelock - 0.05
+            let guess = 0.8 * target
+            let phase = 2
+          else
+            let tuneset = tunelock
+          end
+        end
       else
-        let fhigh = freq
-        let phase = 4
+        if phase eq 2
+          let flow = freq
+          let tuneset = tunelock + 0.05
+          let phase = 3
+        else
+          let fhigh = freq
+          let phase = 4
+        end
       end
     end
   end
-end
 
-let kvco = (fhigh - flow) / 0.1
-let fband = bestfreq / 1e6
-let kvco_mhz = kvco / 1e6
-echo "ring_band = $&bestband"
-echo "ring_mid_mhz = $&fband"
-echo "vtune_lock_v = $&tunelock"
-echo "kvco_mhz_per_v = $&kvco_mhz"
-echo "kvco_hz_per_v = $&kvco" > ring.txt
+  let kvco = (fhigh - flow) / 0.1
+  let fband = bestfreq / 1e6
+  let kvco_mhz = kvco / 1e6
+  echo "ring_band = $&bestband"
+  echo "ring_mid_mhz = $&fband"
+  echo "vtune_lock_v = $&tunelock"
+  echo "kvco_mhz_per_v = $&kvco_mhz"
+  echo "kvco_hz_per_v = $&kvco" > ring.txt
+end
 .endc
 .end
