@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 from traclk import fit as fitting  # noqa: E402
 from traclk import measure  # noqa: E402
 from traclk import model_loop as loop  # noqa: E402
-from traclk.waveform import WaveformError  # noqa: E402
+from traclk.waveform import WaveformError, read_raw  # noqa: E402
 
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
@@ -165,6 +165,9 @@ WINDOW = 128 * PERIOD
 # a band set by hand locks by MANUAL_LOCK, a search by 39 us, so SEARCH_STOP leaves over four windows after it
 MANUAL_LOCK = 24e-6
 SEARCH_STOP = 52e-6
+# runs that are decided a count of windows after locked rises or falls end there, a period later
+LOCK_HOLD = 4 * WINDOW + PERIOD
+LOSS_HOLD = 12 * WINDOW + PERIOD
 
 
 class Case:
@@ -250,10 +253,77 @@ def quiet_time(index):
     return loop.REFERENCE_START + index * PERIOD - PERIOD / 4
 
 
-def simulate(case, folder, fit, stop, ratio, control=loop.ENABLE, band=None, writes=(), **options):
+def stop_lines(vdd, stop, until, hold):
+    """Control lines of a transient to `stop` that ends `hold` after the first point at which
+    `until` holds: "lock" (locked high) or ("loss", t) (locked low after t). Without `until`
+    the run goes to `stop`."""
+    run = f"tran 1e-09 {stop:.10g} 0 1e-09"
+    if until is None:
+        return [run]
+    if until == "lock":
+        condition = f"when v(locked) > {vdd / 2:.6g}"
+    elif isinstance(until, tuple) and len(until) == 2 and until[0] == "loss":
+        condition = f"when time > {until[1]:.10g} when v(locked) < {vdd / 2:.6g}"
+    else:
+        raise BenchError(f"a run can end after lock or a loss, not {until!r}")
+    if not hold > 0:
+        raise BenchError(f"hold of {hold} s after the event")
+    # ngspice pauses the run at the event; resume goes on from the same state
+    return [
+        f"stop {condition}",
+        run,
+        "let reached = time[length(time) - 1]",
+        f"if reached < {stop - 1e-9:.10g}",
+        f"let finish = reached + {hold:.10g}",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+        "end",
+    ]
+
+
+def transient(fit, folder, name, stop, until=None, hold=0.0, **options):
+    """The loop model under the logic, as traclk.model_loop.logic_transient runs it, but
+    ended by stop_lines. Returns the digital view and the CPU seconds."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        compiled = loop.compile_models(folder)
+        if not (folder / loop.COSIM_IMAGE).is_file():
+            loop.compile_logic(folder)
+    except loop.ModelError as error:
+        raise BenchError(str(error)) from None
+    deck = folder / f"{name}.sp"
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    deck.write_text("\n".join([
+        f"traclk loop model under the control logic: {name}",
+        loop.model_card(fit, 0.75),
+        *loop.logic_loop_lines(fit, **options),
+        ".control",
+        "set num_threads=1",
+        *(f"pre_osdi {path}" for path in compiled),
+        *stop_lines(fit["vdd"], stop, until, hold),
+        f"write {raw} {' '.join(f'v({vector})' for vector in loop.LOGIC_VECTORS)}",
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    _, cpu = loop.run(deck, timeout=3600)
+    try:
+        wave = read_raw(raw)
+    except WaveformError as error:
+        raise loop.ModelError(str(error)) from None
+    raw.unlink()
+    return loop.digital_view(wave, fit["vdd"]), cpu
+
+
+def simulate(case, folder, fit, stop, ratio, control=loop.ENABLE, band=None, writes=(), until=None, hold=0.0,
+             **options):
     startup = loop.startup_writes(ratio, control, band)
-    view, cpu = loop.logic_transient(fit, folder / case.name, case.name, stop, writes=[*startup, *writes],
-                                     **options)
+    view, cpu = transient(fit, folder / case.name, case.name, stop, until, hold, writes=[*startup, *writes],
+                          **options)
     case.figure("cpu_s", cpu, 1)
     return view, startup[-1][0]
 
@@ -294,7 +364,8 @@ def check_lock(case, view, fit, enable, band=None, inside_taps=True):
 def case_lock(case, folder, corner, ratio):
     fit = load_fit(corner)
     band = predicted_band(fit, ratio)
-    view, enable = simulate(case, folder, fit, SEARCH_STOP, ratio, temperature=fit["temp"])
+    view, enable = simulate(case, folder, fit, SEARCH_STOP, ratio, temperature=fit["temp"], until="lock",
+                            hold=LOCK_HOLD)
     check_lock(case, view, fit, enable, band)
 
 
@@ -327,7 +398,8 @@ def case_fastest_band(case, folder):
     case.figure("detune_pct", 100 * detune, 2)
     band = predicted_band(fit, ratio, detune)
     case.expect(band == 15, f"the search on the detuned ring gives band {band}")
-    view, enable = simulate(case, folder, fit, SEARCH_STOP, ratio, temperature=fit["temp"], detune=detune)
+    view, enable = simulate(case, folder, fit, SEARCH_STOP, ratio, temperature=fit["temp"], detune=detune,
+                            until="lock", hold=LOCK_HOLD)
     check_lock(case, view, fit, enable, 15)
 
 
@@ -382,7 +454,7 @@ def case_alignment(case, folder, shift):
     fit = load_fit("ss")
     ratio = 12
     view, enable = simulate(case, folder, fit, 40e-6, ratio, **manual(fit, ratio), temperature=fit["temp"],
-                            reference_shift=shift)
+                            reference_shift=shift, until="lock", hold=LOCK_HOLD)
     check_lock(case, view, fit, enable)
     reference, feedback = edges(view, "ref", fit["vdd"]), edges(view, "fb", fit["vdd"])
     times, errors = measure.pair_edges(reference, feedback, PERIOD)
@@ -396,7 +468,8 @@ def case_alignment(case, folder, shift):
 def case_stall_restart(case, folder):
     fit = load_fit("ss")
     ratio = 12
-    view, enable = simulate(case, folder, fit, SEARCH_STOP + 4e-6, ratio, temperature=fit["temp"], ring="latched")
+    view, enable = simulate(case, folder, fit, SEARCH_STOP + 4e-6, ratio, temperature=fit["temp"], ring="latched",
+                            until="lock", hold=LOCK_HOLD)
     time = view["time"]
     first = loop.first_high(time, view["ring_en"])
     restarts = loop.falls_between(time, view["ring_en"], first or 0, time[-1])
@@ -473,7 +546,8 @@ def case_slow_end(case, folder, below):
     case.figure("detune_pct", 100 * detune, 3)
     moved, settled, stop = MANUAL_LOCK, MANUAL_LOCK + 2e-6, 72e-6
     view, enable = simulate(case, folder, fit, stop, ratio, **setting, temperature=fit["temp"],
-                            detune=[(0, 0), (moved, 0), (settled, detune), (stop, detune)])
+                            detune=[(0, 0), (moved, 0), (settled, detune), (stop, detune)],
+                            until=("loss", moved), hold=LOSS_HOLD)
     time = view["time"]
     case.expect(loop.value_at(time, view["locked"], moved), "not locked before the frequency moved")
     feedback = edges(view, "fb", fit["vdd"])
@@ -531,7 +605,8 @@ def case_registers(ndiv, manual_band, folder):
     writes = [(1.2e-6, loop.NDIV, 17), (1.44e-6, loop.NDIV, 11)]
     watches = [(1.8e-6, loop.NDIV), (2.0e-6, loop.STATE)]
     view, enable = simulate(manual_band, folder, fit, 30e-6, ratio, control=loop.ENABLE | loop.MANUAL, band=band,
-                            writes=writes, watches=watches, temperature=fit["temp"], ring="latched")
+                            writes=writes, watches=watches, temperature=fit["temp"], ring="latched", until="lock",
+                            hold=LOCK_HOLD)
     ndiv.figures = dict(manual_band.figures)
     time = view["time"]
     read = int(loop.value_at(time, view["reg_read_data"], 1.9e-6))

@@ -105,3 +105,22 @@ def test_detuned_ring_and_state_fields():
     assert bench.state_fields(4 | 1 << 5) == {"state": 4, "cause": 0, "restarts": 1}
     # a quarter period before a rising edge, in the low half of the reference
     assert bench.quiet_time(1200) == pytest.approx(24.0e-6)
+
+
+def test_run_ends_after_its_event():
+    assert bench.stop_lines(1.8, 52e-6, None, 0.0) == ["tran 1e-09 5.2e-05 0 1e-09"]
+    lines = bench.stop_lines(1.71, 52e-6, "lock", bench.LOCK_HOLD)
+    assert lines[0] == "stop when v(locked) > 0.855"
+    assert lines[1] == "tran 1e-09 5.2e-05 0 1e-09"
+    assert "let finish = reached + 1.026e-05" in lines
+    assert lines.index("delete all") < lines.index("stop when time > $&finish") < lines.index("resume")
+    # a loss counts only after the given time, and runs twelve windows on
+    lines = bench.stop_lines(1.71, 72e-6, ("loss", 24e-6), bench.LOSS_HOLD)
+    assert lines[0] == "stop when time > 2.4e-05 when v(locked) < 0.855"
+    assert "let finish = reached + 3.074e-05" in lines
+
+
+@pytest.mark.parametrize("until, hold", [("unlock", 1e-6), (("loss",), 1e-6), ("lock", 0.0), ("lock", -1e-6)])
+def test_run_end_garbled_fails(until, hold):
+    with pytest.raises(bench.BenchError):
+        bench.stop_lines(1.8, 52e-6, until, hold)
