@@ -155,9 +155,39 @@ xfiltercap1 floorgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xfiltercap2 floorgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xfiltercap3 floorgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xfiltercap4 floorgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* shorts the filter while en is low, so the floor settles within the sequencer's bias wait
-xfiltern ibias enb floorgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfilterp ibias en floorgate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* filter precharge
+* While en is low a follower copies ibias onto the filter capacitor, so the floor gate
+* settles within the sequencer's bias wait. A switch across the filter would put the 20 pF
+* on the bias line instead, and both would then take 2 to 3 us to settle.
+* The follower engages only after en has been low for a few hundred nanoseconds, since it
+* pulls the gate down as it starts and a restart's 80 ns pulse must leave the gate alone.
+xengagedelay engageslow en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xengageclear engageslow en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xengagecap engageslow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xengageinvp engageb engageslow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xengageinvn engageb engageslow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xengagebufp engage engageb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xengagebufn engage engageb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* tail of three ibias units
+xprechargetail1 prechargetail ibias prechargeunit1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprechargeres1 prechargeunit1 prechargeoff vss sky130_fd_pr__res_high_po w=1 l=69
+xprechargetail2 prechargetail ibias prechargeunit2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprechargeres2 prechargeunit2 prechargeoff vss sky130_fd_pr__res_high_po w=1 l=69
+xprechargetail3 prechargetail ibias prechargeunit3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprechargeres3 prechargeunit3 prechargeoff vss sky130_fd_pr__res_high_po w=1 l=69
+xprechargeswitch prechargeoff engage vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair and mirror, long for a low offset
+xprechargeina prechargemirror ibias prechargetail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xprechargeinb prechargeout prechargeout prechargetail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xprechargeloada prechargemirror prechargemirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xprechargeloadb prechargeout prechargemirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xprechargehold prechargemirror engage vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The pass gate keeps the follower's own charge off the filter when it turns off. Its
+* output rests on ibias while the follower is off, so the open gate sees no voltage to leak
+* across.
+xprechargepassn prechargeout engage floorgate vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprechargepassp prechargeout engageb floorgate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprechargepark prechargeout engage ibias vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * seven units of 25 kohm, 0.5 V each, so a unit's noise is close to 4kT/R
 * wide lvt in weak inversion keeps headroom below vbp and passes 0.87 to 0.9 of the folded
 * pfet current
@@ -276,6 +306,12 @@ cwire_vbn vbn vss 20f
 cwire_vbp vbp vss 20f
 cwire_floorsource floorsource vss 10f
 cwire_floorgate floorgate vss 10f
+cwire_prechargeout prechargeout vss 5f
+cwire_prechargemirror prechargemirror vss 5f
+cwire_prechargetail prechargetail vss 5f
+cwire_engageslow engageslow vss 2f
+cwire_engage engage vss 5f
+cwire_engageb engageb vss 5f
 cwire_tunesource tunesource vss 5f
 cwire_tunesourcep tunesourcep vss 5f
 cwire_vbn0 vbn0 vss 5f

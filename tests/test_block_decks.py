@@ -49,16 +49,24 @@ def divider_edges():
     return float(fields["first"]), [int(period) for period in fields["periods"].split()]
 
 
-def divider_stand_in(first, periods, level="{vdd}"):
-    edges = [first]
-    for period in periods:
-        edges.append(edges[-1] + period)
+def divider_stand_in(first, periods, level="{vdd}", slip=0):
+    """fb edges of the 800 MHz sweep at the deck's clock period. The three periods after the
+    idle start follow the ratio set by the deck's bits, so the fixed-ratio runs see their own
+    ratio, and slip adds one clock to it at odd ratios, as a missed swallow would."""
+    edges = [f"{first}"]
+    for index, period in enumerate(periods):
+        if index < 3:
+            edges.append(f"{edges[-1]}+r")
+        else:
+            edges.append(f"{edges[-1]}+{period}")
     points = ["0 0"]
     for edge in edges:
-        time = f"{edge}*tclk"
+        time = f"({edge})*tclk"
         points.append(f"{{{time}-25p}} 0 {{{time}+25p}} {level} {{{time}+2*tclk-25p}} {level} {{{time}+2*tclk+25p}} 0")
     return "\n".join([
-        ".param vdd=1.8 tclk=1.25n",
+        ".param vdd=1.8 tclk=1.25n walk=1",
+        ".param bit4=1 bit3=0 bit2=0 bit1=0 bit0=0",
+        f".param r={{16*bit4+8*bit3+4*bit2+2*bit1+bit0+{slip}*bit0}}",
         "vsup vdd 0 {vdd}",
         "vdiv vdd_div 0 {vdd}",
         "rdiv vdd_div 0 10k",
@@ -72,10 +80,21 @@ def test_divider_counts_every_ratio(tmp_path):
     assert figures["wrong_ratios"] == 0
     for ratio in DIVIDER_ORDER:
         assert figures[f"ratio_{ratio}"] == pytest.approx(ratio, abs=0.01)
-    assert figures["ratio_16_fast"] == pytest.approx(16, abs=0.01)
+    for ratio in (16, 15, 13):
+        assert figures[f"ratio_{ratio}_fast"] == pytest.approx(ratio, abs=0.01)
     assert figures["ratio_16_slow"] == pytest.approx(16, abs=0.01)
     assert figures["fb_width_ps"] == pytest.approx(2500, abs=5)
     assert figures["divider_power_uw"] == pytest.approx(324, rel=0.01)
+
+
+def test_divider_counts_a_missed_swallow_at_the_fast_end(tmp_path):
+    first, periods = divider_edges()
+    figures = run_deck(tmp_path, "divider", divider_stand_in(first, periods, slip=1))
+    assert figures["ratio_16_fast"] == pytest.approx(16, abs=0.01)
+    assert figures["ratio_15_fast"] == pytest.approx(16, abs=0.01)
+    # 14 clocks put the third edge past the run, which reads as missing
+    assert figures["ratio_13_fast"] == -1
+    assert figures["wrong_ratios"] == 2
 
 
 @pytest.mark.parametrize("ratio, measured", [(13, 14), (31, 30), (8, 9)])
@@ -99,7 +118,7 @@ def test_divider_missing_edges_count_as_wrong(tmp_path):
 def test_divider_without_fb_fails_everywhere(tmp_path):
     first, periods = divider_edges()
     figures = run_deck(tmp_path, "divider", divider_stand_in(first, periods, level="0"))
-    assert figures["wrong_ratios"] == len(DIVIDER_ORDER) + 2
+    assert figures["wrong_ratios"] == len(DIVIDER_ORDER) + 4
     assert figures["divider_power_uw"] == -1
 
 
@@ -154,9 +173,59 @@ def test_bias_start_is_the_later_output(tmp_path, pump_settle, ring_settle, star
     assert figures["bias_power_uw"] == pytest.approx(90, rel=0.01)
 
 
+def test_bias_start_sees_a_late_kick(tmp_path):
+    # a 3 % kick from 800 to 850 ns is the last excursion
+    figures = run_deck(tmp_path, "bias", case("bias_deck_currents.spice"),
+                       {"kick": 1, "kick_start": "800n", "kick_end": "850n"})
+    assert figures["start_ns"] == pytest.approx(751, abs=1)
+    assert figures["pump_start_ns"] == pytest.approx(751, abs=1)
+
+
+def test_bias_current_off_at_the_preset_fails(tmp_path):
+    figures = run_deck(tmp_path, "bias", case("bias_deck_currents.spice"),
+                       {"kick": 1, "kick_start": "1.2u", "kick_end": "1.5u"})
+    assert figures["start_ns"] == -1
+
+
 def test_bias_that_never_starts_fails(tmp_path):
     figures = run_deck(tmp_path, "bias", case("bias_deck_currents.spice"), {"full": 0})
     assert figures["start_ns"] == -1
+
+
+@pytest.mark.parametrize("floor_settle, settled", [
+    ("1u", 960.0),      # 4 mV below at 1000 + 60 ns, less the 100 ns of en
+    ("1.5u", 1460.0),
+])
+def test_floor_gate_settling_time(tmp_path, floor_settle, settled):
+    figures = run_deck(tmp_path, "bias", case("bias_deck_currents.spice"), {"floor_settle": floor_settle})
+    assert figures["floor_ns"] == pytest.approx(settled, abs=1)
+    assert figures["floor_gate_v"] == pytest.approx(1.17, abs=0.0005)
+    assert figures["floor_offset_mv"] == pytest.approx(0, abs=0.05)
+
+
+def test_floor_gate_offset_is_read_against_the_bias_line(tmp_path):
+    # 3 mV high settles when the gate passes 1.166 V on its way up, and is printed as offset
+    figures = run_deck(tmp_path, "bias", case("bias_deck_currents.spice"), {"offset": "3m"})
+    assert figures["floor_ns"] == pytest.approx(900 + 100 * 6 / 13, abs=1)
+    assert figures["floor_offset_mv"] == pytest.approx(3, abs=0.05)
+
+
+@pytest.mark.parametrize("offset", ["5m", "-5m"])
+def test_floor_gate_outside_the_tolerance_fails(tmp_path, offset):
+    figures = run_deck(tmp_path, "bias", case("bias_deck_currents.spice"), {"offset": offset})
+    assert figures["floor_ns"] == -1
+
+
+def test_floor_gate_that_leaves_the_tolerance_fails(tmp_path):
+    figures = run_deck(tmp_path, "bias", case("bias_deck_currents.spice"), {"jump": "6m", "jump_time": "3u"})
+    assert figures["floor_ns"] == -1
+
+
+def test_floor_gate_missing_fails(tmp_path):
+    netlist = "\n".join(line for line in case("bias_deck_currents.spice").splitlines()
+                        if not line.startswith("xring"))
+    figures = run_deck(tmp_path, "bias", netlist)
+    assert figures["floor_ns"] == -1
 
 
 # receiver
@@ -211,6 +280,7 @@ def test_comparator_missing_edge_fails(tmp_path):
 @pytest.mark.parametrize("late, early, worst", [
     ("30n", "20n", 48.035),     # state a with en high from power-up: 30 + 9 x 2 ns + 35 ps
     ("20n", "30n", 48.035),     # state b the slower one
+    ("12n", "10n", 30.035),     # every tenth edge inside the deck's first, short run
 ])
 def test_ring_start_takes_the_slowest_start(tmp_path, late, early, worst):
     figures = run_deck(tmp_path, "ring_start", case("ring_start_deck_r0.spice"), {"late": late, "early": early})
@@ -239,3 +309,24 @@ def test_ring_start_without_r0_fails(tmp_path):
                         if not line.startswith("vr0") and not line.startswith(".save"))
     figures = run_deck(tmp_path, "ring_start", netlist)
     assert figures["start_ok"] == 0
+
+
+@pytest.mark.parametrize("peak0, peak1", [(0.3, 0.2), (0.2, 0.3)])
+def test_ring_trigger_peak_takes_the_higher_stage(tmp_path, peak0, peak1):
+    figures = run_deck(tmp_path, "ring_start", case("ring_start_deck_r0.spice"), {"peak0": peak0, "peak1": peak1})
+    assert figures["trigger_peak_v"] == pytest.approx(0.3, abs=0.002)
+    assert figures["trigger_peak_low_end_v"] == pytest.approx(0.165, abs=0.002)
+
+
+def test_ring_trigger_without_a_running_ring_fails(tmp_path):
+    figures = run_deck(tmp_path, "ring_start", case("ring_start_deck_r0.spice"), {"swing": 0.5})
+    assert figures["trigger_peak_v"] == 10
+    assert figures["trigger_peak_low_end_v"] == 10
+
+
+def test_ring_trigger_without_the_trigger_nodes_fails(tmp_path):
+    netlist = "\n".join(line for line in case("ring_start_deck_r0.spice").splitlines()
+                        if not line.startswith("xring") and not line.startswith(".save"))
+    figures = run_deck(tmp_path, "ring_start", netlist + "\n.save v(vdd) v(en) v(r0)")
+    assert figures["trigger_peak_v"] == 10
+

@@ -1,4 +1,5 @@
 charge pump block bench
+.option klu
 
 vsupply vdd 0 {vdd}
 vsupplypump vddpump 0 {vdd}

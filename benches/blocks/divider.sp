@@ -1,4 +1,6 @@
 divider block bench
+.option klu
+
 .param tclk=1.25n
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -25,24 +27,27 @@ cwire_clk clk 0 4f
 cck0 clk 0 50f
 xmux clk 0 0 vdd vdd mux sky130_fd_sc_hd__inv_1
 
-* ratio schedule, in clock periods
+* ratio schedule, in periods of walk
 * Ratio 16 runs from the idle start for three fb periods, then each ratio of a Gray sequence
 * runs for one. Each change moves one bit, and is placed where the cell that reads that
 * bit is not sampling it (at least 3 clocks from any sampling edge at tt), so every fb
-* period is a whole period of one ratio and none is skipped.
-vr4 ratio4 0 pwl(0 {vdd} {415.5*tclk} {vdd} {415.5*tclk+100p} 0)
-vr3 ratio3 0 pwl(0 0 {188.5*tclk} 0 {188.5*tclk+100p} {vdd})
-vr2 ratio2 0 pwl(0 0 {114.5*tclk} 0 {114.5*tclk+100p} {vdd} {318.5*tclk} {vdd} {318.5*tclk+100p} 0
-+ {454.5*tclk} 0 {454.5*tclk+100p} {vdd})
-vr1 ratio1 0 pwl(0 0 {79.5*tclk} 0 {79.5*tclk+100p} {vdd} {161.5*tclk} {vdd} {161.5*tclk+100p} 0
-+ {259.5*tclk} 0 {259.5*tclk+100p} {vdd} {373.5*tclk} {vdd} {373.5*tclk+100p} 0
-+ {439.5*tclk} 0 {439.5*tclk+100p} {vdd} {489.5*tclk} {vdd} {489.5*tclk+100p} 0)
-vr0 ratio0 0 pwl(0 0 {64.5*tclk} 0 {64.5*tclk+100p} {vdd} {100.5*tclk} {vdd} {100.5*tclk+100p} 0
-+ {140.5*tclk} 0 {140.5*tclk+100p} {vdd} {184.5*tclk} {vdd} {184.5*tclk+100p} 0
-+ {232.5*tclk} 0 {232.5*tclk+100p} {vdd} {292.5*tclk} {vdd} {292.5*tclk+100p} 0
-+ {348.5*tclk} 0 {348.5*tclk+100p} {vdd} {400.5*tclk} {vdd} {400.5*tclk+100p} 0
-+ {432.5*tclk} 0 {432.5*tclk+100p} {vdd} {452.5*tclk} {vdd} {452.5*tclk+100p} 0
-+ {476.5*tclk} 0 {476.5*tclk+100p} {vdd} {504.5*tclk} {vdd} {504.5*tclk+100p} 0)
+* period is a whole period of one ratio and none is skipped. The fixed-ratio runs set the
+* first ratio by bit and move the schedule out of their window.
+.param walk={tclk}
+.param bit4=1 bit3=0 bit2=0 bit1=0 bit0=0
+vr4 ratio4 0 pwl(0 {bit4*vdd} {415.5*walk} {bit4*vdd} {415.5*walk+100p} 0)
+vr3 ratio3 0 pwl(0 {bit3*vdd} {188.5*walk} {bit3*vdd} {188.5*walk+100p} {vdd})
+vr2 ratio2 0 pwl(0 {bit2*vdd} {114.5*walk} {bit2*vdd} {114.5*walk+100p} {vdd} {318.5*walk} {vdd} {318.5*walk+100p} 0
++ {454.5*walk} 0 {454.5*walk+100p} {vdd})
+vr1 ratio1 0 pwl(0 {bit1*vdd} {79.5*walk} {bit1*vdd} {79.5*walk+100p} {vdd} {161.5*walk} {vdd} {161.5*walk+100p} 0
++ {259.5*walk} 0 {259.5*walk+100p} {vdd} {373.5*walk} {vdd} {373.5*walk+100p} 0
++ {439.5*walk} 0 {439.5*walk+100p} {vdd} {489.5*walk} {vdd} {489.5*walk+100p} 0)
+vr0 ratio0 0 pwl(0 {bit0*vdd} {64.5*walk} {bit0*vdd} {64.5*walk+100p} {vdd} {100.5*walk} {vdd} {100.5*walk+100p} 0
++ {140.5*walk} 0 {140.5*walk+100p} {vdd} {184.5*walk} {vdd} {184.5*walk+100p} 0
++ {232.5*walk} 0 {232.5*walk+100p} {vdd} {292.5*walk} {vdd} {292.5*walk+100p} 0
++ {348.5*walk} 0 {348.5*walk+100p} {vdd} {400.5*walk} {vdd} {400.5*walk+100p} 0
++ {432.5*walk} 0 {432.5*walk+100p} {vdd} {452.5*walk} {vdd} {452.5*walk+100p} 0
++ {476.5*walk} 0 {476.5*walk+100p} {vdd} {504.5*walk} {vdd} {504.5*walk+100p} 0)
 
 xdut clk ratio4 ratio3 ratio2 ratio1 ratio0 fb vdd_div 0 divider
 
@@ -110,23 +115,53 @@ foreach code 16 17 19 18 22 23 21 20 28 29 31 30 26 27 25 24 8 9 11 10 14 15 13 
 end
 set wrong = "$&wrong"
 
-* ratio 16 at the fast end, 1.6 GHz
+* ratios 16, 15 and 13 at the fast end, 1.6 GHz, the top the ring reaches in the search
+* At 16 every cell divides by two, while 15 and 13 make the first cell swallow every period.
 alterparam tclk=0.625n
-reset
-tran 10p 32n 0 20p
-let half = v(vdd)[0]/2
-let edge1 = -1
-let edge2 = -1
-meas tran edge1 when v(fb)=half rise=2 > /dev/null
-meas tran edge2 when v(fb)=half rise=3 > /dev/null
-let period = (edge2 - edge1)/0.625e-9
-if edge1 <= 0 or edge2 <= edge1
-  let period = -1
+alterparam walk=1
+set fast_wrong = 0
+foreach code 16 15 13
+  let ratio = $code
+  let bit4 = floor(ratio/16)
+  let bit3 = floor(ratio/8) - 2*bit4
+  let bit2 = floor(ratio/4) - 2*floor(ratio/8)
+  let bit1 = floor(ratio/2) - 2*floor(ratio/4)
+  let bit0 = ratio - 2*floor(ratio/2)
+  alterparam bit4 = $&bit4
+  alterparam bit3 = $&bit3
+  alterparam bit2 = $&bit2
+  alterparam bit1 = $&bit1
+  alterparam bit0 = $&bit0
+  reset
+
+  * stop two clocks after the third fb edge is due
+  let stop = (3*$code + 2)*0.625e-9
+  tran 10p $&stop 0 20p
+  let half = v(vdd)[0]/2
+  let edge1 = -1
+  let edge2 = -1
+  meas tran edge1 when v(fb)=half rise=2 > /dev/null
+  meas tran edge2 when v(fb)=half rise=3 > /dev/null
+  let period = (edge2 - edge1)/0.625e-9
+  if edge1 <= 0 or edge2 <= edge1
+    let period = -1
+  end
+  let fast_wrong = $fast_wrong
+  if abs(period - $code) > 0.25
+    let fast_wrong = fast_wrong + 1
+  end
+  set fast_wrong = "$&fast_wrong"
+  set fast_$code = "$&period"
+  destroy all
 end
-set fast = "$&period"
 
 * ratio 16 at the slow end, 200 MHz
 alterparam tclk=5n
+alterparam bit4 = 1
+alterparam bit3 = 0
+alterparam bit2 = 0
+alterparam bit1 = 0
+alterparam bit0 = 0
 reset
 tran 50p 250n 0 500p
 let half = v(vdd)[0]/2
@@ -140,15 +175,14 @@ if edge1 <= 0 or edge2 <= edge1
 end
 set slow = "$&period"
 
-let wrong = $wrong
-if abs($fast - 16) > 0.25
-  let wrong = wrong + 1
-end
+let wrong = $wrong + $fast_wrong
 if abs($slow - 16) > 0.25
   let wrong = wrong + 1
 end
 
-echo "ratio_16_fast = $fast"
+echo "ratio_16_fast = $fast_16"
+echo "ratio_15_fast = $fast_15"
+echo "ratio_13_fast = $fast_13"
 echo "ratio_16_slow = $slow"
 echo "wrong_ratios = $&wrong"
 echo "fb_width_ps = $fb_width"

@@ -1,4 +1,6 @@
 pfd block bench
+.option klu
+
 .param toff=0
 
 .subckt pfd_tb_inv a y vdd vss
@@ -35,7 +37,7 @@ xfilter vctrl vtune 0 loop_filter
 set num_threads=1
 
 * zero offset, on the second reference edge
-tran 10p 36n 0 5p
+tran 10p 36n 0 10p
 let half = v(vdd)[0]/2
 let up_rise = -1
 let up_fall = -1
@@ -70,10 +72,10 @@ set longest = "$&longest"
 set skew = "$&skew"
 set power = "$&power"
 
-* fb 100 ps late
+* fb 100 ps late, until 2 ns past the second reference edge
 alterparam toff=100p
 reset
-tran 10p 36n 0 5p
+tran 10p 27n 0 10p
 let half = v(vdd)[0]/2
 let late_up_rise = -1
 let late_up_fall = -1
@@ -89,10 +91,10 @@ if late_up_rise <= 0 or late_up_fall <= 0 or late_dn_rise <= 0 or late_dn_fall <
 end
 set net_late = "$&net"
 
-* fb 100 ps early
+* fb 100 ps early, the same window
 alterparam toff=-100p
 reset
-tran 10p 36n 0 5p
+tran 10p 27n 0 10p
 let half = v(vdd)[0]/2
 let early_up_rise = -1
 let early_up_fall = -1

@@ -1,4 +1,5 @@
 receiver block bench
+.option klu
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -50,7 +51,7 @@ foreach level 0.8 1.0
 end
 alter vcm dc=0.9
 
-tran 5p 90n 0 5p
+tran 5p 83n 0 10p
 let vd = v(inp) - v(inn)
 let half = 0.5 * v(vdd)
 let low = 0.1 * v(vdd)
@@ -121,7 +122,7 @@ echo "edge shift at 1.0 V common mode $&up_ps ps, at 0.8 V $&down_ps ps"
 * small-signal slope for a slow common-mode tone
 foreach level 0.88 0.92
   alter vcm dc=$level
-  tran 5p 22n 0 5p
+  tran 5p 22n 0 10p
   let vd = v(inp) - v(inn)
   let half = 0.5 * v(vdd)
   let slope_cross = -1

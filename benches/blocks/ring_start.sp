@@ -1,16 +1,21 @@
 ring_vco start-up from both latched states
+.option klu
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * level: 1 starts with r0 = r4 high, 0 with r0 = r4 low
 * pulsed: 1 holds en low until 5 ns, 0 has it high from power-up
+* running: 1 starts with one edge in flight instead of a latched state
 .param level = 1
 .param pulsed = 0
+.param running = 0
 .param release = 5n
+.param tune = 0.875
+.param band = 1
 
 vsupply vdd 0 {vdd}
-vtune vtune 0 0.875
-vband3 band3 0 {vdd}
+vtune vtune 0 {tune}
+vband3 band3 0 {band * vdd}
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
@@ -44,11 +49,13 @@ xmux5 ck5 0 0 vdd vdd mux5 sky130_fd_sc_hd__inv_1
 xmux6 ck6 0 0 vdd vdd mux6 sky130_fd_sc_hd__inv_1
 xmux7 ck7 0 0 vdd vdd mux7 sky130_fd_sc_hd__inv_1
 
-* latched state, equal levels in each pair
-.ic v(r0)={level * vdd} v(r4)={level * vdd} v(r5)={(1 - level) * vdd} v(r1)={(1 - level) * vdd}
-+ v(r2)={level * vdd} v(r6)={level * vdd} v(r7)={(1 - level) * vdd} v(r3)={(1 - level) * vdd}
+* latched state, equal levels in each pair, or the second of each pair flipped
+.ic v(r0)={level * vdd} v(r4)={(level + running * (1 - 2 * level)) * vdd}
++ v(r5)={(1 - level) * vdd} v(r1)={(1 - level + running * (2 * level - 1)) * vdd}
++ v(r2)={level * vdd} v(r6)={(level + running * (1 - 2 * level)) * vdd}
++ v(r7)={(1 - level) * vdd} v(r3)={(1 - level + running * (2 * level - 1)) * vdd}
 
-.save v(vdd) v(en) v(r0)
+.save v(vdd) v(en) v(r0) v(xring.xstage0.bothlow) v(xring.xstage1.bothlow)
 
 .control
 set num_threads=1
@@ -62,42 +69,52 @@ foreach level 1 0
     alterparam pulsed = $pulsed
     reset
 
-    * 10 ns past the window, so a late tenth edge is still seen as late
-    tran 20p 115n
-    linearize
+    * The run stops at 35 ns when ten edges are in by then, as they are at every corner,
+    * and is repeated over the whole window when they are not. The window ends 10 ns past
+    * 100 ns, so a late tenth edge is still seen as late.
+    set counted = 0
+    foreach stop 35n 115n
+      if $counted = 0
+        tran 20p $stop
+        linearize
 
-    * an edge counts only after a fall below 30 % and a rise above 70 % of the supply,
-    * so a ring hung near mid-supply gives none
-    let supply = mean(v(vdd))
-    let enable = v(en)
-    let wave = v(r0)
-    let points = length(time)
-    let begin = -1
-    let count = 0
-    let armed = 0
-    let index = 0
-    while index lt points
-      if begin lt 0
-        if enable[index] gt supply / 2
-          let begin = time[index]
-        end
-      end
-      if begin ge 0
-        if time[index] gt begin + 100n
-          break
-        end
-        if wave[index] lt 0.3 * supply
-          let armed = 1
-        end
-        if armed * (wave[index] gt 0.7 * supply) gt 0
-          let armed = 0
-          let count = count + 1
-          if count eq 10
-            break
+        * an edge counts only after a fall below 30 % and a rise above 70 % of the supply,
+        * so a ring hung near mid-supply gives none
+        let supply = mean(v(vdd))
+        let enable = v(en)
+        let wave = v(r0)
+        let points = length(time)
+        let begin = -1
+        let count = 0
+        let armed = 0
+        let index = 0
+        while index lt points
+          if begin lt 0
+            if enable[index] gt supply / 2
+              let begin = time[index]
+            end
           end
+          if begin ge 0
+            if time[index] gt begin + 100n
+              break
+            end
+            if wave[index] lt 0.3 * supply
+              let armed = 1
+            end
+            if armed * (wave[index] gt 0.7 * supply) gt 0
+              let armed = 0
+              let count = count + 1
+              if count eq 10
+                break
+              end
+            end
+          end
+          let index = index + 1
+        end
+        if count eq 10
+          set counted = 1
         end
       end
-      let index = index + 1
     end
 
     * a start not seen inside the window prints 1000 ns
@@ -127,7 +144,37 @@ foreach level 1 0
     destroy all
   end
 end
+
+* breaker trigger on the armed stages in a running ring at band 0, at vtune 0, where the
+* floor current alone runs it, and at 0.45 V, the low end of the control range
+* A ring that is not running by 10 ns prints 10 V.
+alterparam level = 1
+alterparam pulsed = 0
+alterparam running = 1
+alterparam band = 0
+foreach end 0 1
+  let tune = 0.45 * $end
+  alterparam tune = $&tune
+  reset
+  tran 20p 40n
+  let supply = mean(v(vdd))
+  let peak0 = 10
+  let peak1 = 10
+  let fourth = -1
+  meas tran peak0 max v(xring.xstage0.bothlow) from=10n to=40n > /dev/null
+  meas tran peak1 max v(xring.xstage1.bothlow) from=10n to=40n > /dev/null
+  meas tran fourth when v(r0)=0.7*supply rise=4 from=10n > /dev/null
+  let peak = max(peak0, peak1)
+  if fourth < 10n
+    let peak = 10
+  end
+  set peak_$end = "$&peak"
+  destroy all
+end
+
 echo "start_ok = $start_ok"
 echo "start_ns = $start_ns"
+echo "trigger_peak_v = $peak_0"
+echo "trigger_peak_low_end_v = $peak_1"
 .endc
 .end

@@ -1,4 +1,5 @@
 window comparator block bench
+.option klu
 
 * Set reltol here because the latches decide on input differences of about 1 mV, which the
 * default of 1e-3 does not resolve. A run at 1e-5 gives the same thresholds.
@@ -64,7 +65,7 @@ cwire_vmid vmid 0 20f
 set num_threads=1
 
 * search mode, narrow taps
-tran 50p 2.4u 0 200p
+tran 50p 2.4u 0 1n
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 let narrow_lo_t = -1
@@ -123,7 +124,7 @@ set narrow_current = "$&narrow_current"
 alter vmode dc=0
 alter rnarrow 1e12
 alter rdrift 1k
-tran 50p 2.4u 0 200p
+tran 50p 2.4u 0 1n
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 let valid = $valid

@@ -66,8 +66,11 @@ marked (project) are the project's own; the others are the specification's.
 | `pump_unit_current` (project) | `charge_pump.unit_ua` | 1.2 to 2.3 uA | 1.66 | 1.34 | 2.08 | schematic |
 | `bias_start` (project) | `bias.start_ns` | at most 640 ns | 286 | 329 | 241 | schematic |
 | `bias_start_temperature` (project) | the same at -40 and 105 C, 1.71 and 1.89 V | at most 640 ns | 243 to 356 | 308 to 467 | 190 to 268 | schematic |
+| `ring_floor_start` (project) | `bias.floor_ns` | at most 1920 ns | 1028 | 1440 | 699 | schematic, `signoff sim`, not yet in a CI run |
+| `ring_floor_start_temperature` (project) | the same at -40 and 105 C, 1.71 and 1.89 V | at most 1920 ns | 944 to 1142 | 1242 to 1655 | 699 to 829 | schematic, `signoff sim`, not yet in a CI run |
 | `comparator_thresholds` (project) | `window_comparator.threshold_error_mv` | at most 3 mV | 0.89 | 0.92 | 0.92 | schematic |
 | `ring_start_up` (project) | `ring_start.start_ok`, four starts | 1 | 1 (15.8 ns) | 1 (21.1 ns) | 1 (14.0 ns) | schematic |
+| `ring_breaker_trigger` (project) | `ring_start.trigger_peak_v`, band 0, vtune 0 | at most 0.35 V | 0.123 | 0.118 | 0.149 | schematic, `signoff sim`, not yet in a CI run |
 
 Other figures of run T: the largest and smallest band step at 0.875 V are 7.31 and 3.21 %
 at tt, 8.18 and 3.33 % at ss and 6.56 and 2.98 % at ff, against 3.7 to 7.5 % in the plan.
@@ -167,7 +170,7 @@ first. Benches load each phase with 50 fF and one `sky130_fd_sc_hd__inv_1`.
 | Bench | What it runs | Figures judged |
 |---|---|---|
 | `vco` | Ring, buffers and bias, every band between the drift taps at the corner's supply | `fmin_mhz`, `fmax_mhz`, `overlap_pct` |
-| `ring_start` | Ring start from both latched states, `en` high from power-up and after an enable pulse | `start_ok` |
+| `ring_start` | Ring start from both latched states, `en` high from power-up and after an enable pulse, and the latch breaker's trigger in a running ring at band 0 | `start_ok`, `trigger_peak_v` |
 | `loop` | The specification's two runs in place of the whole transistor loop, with the lock-voltage search and the step run (below) | `locked`, `phase_error_ps`, `power_mw`, `step_error_pct` |
 | `model` | Fits the loop model to the cells at the corner, then the linear loop at N = 12 to 16, the temperature ramps with the logic in the loop and the jitter estimate | `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg`, `ramp_held`, `jitter_ps` |
 | `logic` | The reset test, the RTL testbench, the synthesis and 18 closed-loop cases of the logic around the model | `unknown_outputs`, `failures`, `cases` |
