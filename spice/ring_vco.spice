@@ -168,20 +168,15 @@ xengageinvp engageb engageslow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xengageinvn engageb engageslow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xengagebufp engage engageb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xengagebufn engage engageb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* tail of three ibias units
-xprechargetail1 prechargetail ibias prechargeunit1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprechargeres1 prechargeunit1 prechargeoff vss sky130_fd_pr__res_high_po w=1 l=69
-xprechargetail2 prechargetail ibias prechargeunit2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprechargeres2 prechargeunit2 prechargeoff vss sky130_fd_pr__res_high_po w=1 l=69
-xprechargetail3 prechargetail ibias prechargeunit3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprechargeres3 prechargeunit3 prechargeoff vss sky130_fd_pr__res_high_po w=1 l=69
+* tail of three ibias units in one device
+xprechargetail prechargetail ibias prechargeunit vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xprechargeres prechargeunit prechargeoff vss sky130_fd_pr__res_high_po w=3 l=69
 xprechargeswitch prechargeoff engage vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair and mirror, long for a low offset
 xprechargeina prechargemirror ibias prechargetail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xprechargeinb prechargeout prechargeout prechargetail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xprechargeloada prechargemirror prechargemirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xprechargeloadb prechargeout prechargemirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xprechargehold prechargemirror engage vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * The pass gate keeps the follower's own charge off the filter when it turns off. Its
 * output rests on ibias while the follower is off, so the open gate sees no voltage to leak
 * across.

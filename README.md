@@ -66,8 +66,8 @@ marked (project) are the project's own; the others are the specification's.
 | `pump_unit_current` (project) | `charge_pump.unit_ua` | 1.2 to 2.3 uA | 1.66 | 1.34 | 2.08 | schematic |
 | `bias_start` (project) | `bias.start_ns` | at most 640 ns | 286 | 329 | 241 | schematic |
 | `bias_start_temperature` (project) | the same at -40 and 105 C, 1.71 and 1.89 V | at most 640 ns | 243 to 356 | 308 to 467 | 190 to 268 | schematic |
-| `ring_floor_start` (project) | `bias.floor_ns` | at most 1920 ns | 1028 | 1440 | 699 | schematic, `signoff sim`, not yet in a CI run |
-| `ring_floor_start_temperature` (project) | the same at -40 and 105 C, 1.71 and 1.89 V | at most 1920 ns | 944 to 1142 | 1242 to 1655 | 699 to 829 | schematic, `signoff sim`, not yet in a CI run |
+| `ring_floor_start` (project) | `bias.floor_ns` | at most 1920 ns | 1023 | 1439 | 693 | schematic, `signoff sim`, not yet in a CI run |
+| `ring_floor_start_temperature` (project) | the same at -40 and 105 C, 1.71 and 1.89 V | at most 1920 ns | 935 to 1129 | 1241 to 1639 | 693 to 821 | schematic, `signoff sim`, not yet in a CI run |
 | `comparator_thresholds` (project) | `window_comparator.threshold_error_mv` | at most 3 mV | 0.89 | 0.92 | 0.92 | schematic |
 | `ring_start_up` (project) | `ring_start.start_ok`, four starts | 1 | 1 (15.8 ns) | 1 (21.1 ns) | 1 (14.0 ns) | schematic |
 | `ring_breaker_trigger` (project) | `ring_start.trigger_peak_v`, band 0, vtune 0 | at most 0.35 V | 0.123 | 0.118 | 0.149 | schematic, `signoff sim`, not yet in a CI run |

@@ -38,20 +38,25 @@ few hundred nanoseconds, since a first version that engaged at once pulled the f
 down by 14 to 17 mV during a restart's 80 ns pulse. Its offset is the floor gate's error when
 ring_en rises, and it relaxes to the bias line through the filter afterwards.
 
-| Figure, schematic, this bench | tt | ss | ff | range over the `at` ends |
+From `signoff sim signoff/traclk.toml bias --corner C -j 1` with the ring as it now is, on
+the schematic:
+
+| Figure | tt | ss | ff | range over the `at` ends |
 |---|---|---|---|---|
 | `ring_start_ns` | 285 | 327 | 241 | 190 to 463 |
-| `floor_ns` | 1028 | 1440 | 699 | 699 to 1655 (ss, -40 C, 1.71 V) |
-| `floor_offset_mv` | -0.10 | 0.22 | -0.14 | -3.43 to 3.34 |
+| `floor_ns` | 1023 | 1439 | 693 | 693 to 1639 (ss, -40 C, 1.71 V) |
+| `floor_offset_mv` | -0.11 | 0.22 | -0.15 | -3.44 to 3.33 |
 | `floor_step_mv` at ring_en | 0.19 | 0.19 | 0.21 | 0.10 to 0.34 |
 | `start_ns` (`bias_start`) | 846 | 336 | 677 | 209 to 853 |
 
 `ring_floor_start` holds the floor gate within 4 mV of its final value, about 0.7 % of the
 floor current, within 1.92 us of bias_en. In a scratch deck of the running ring with its
 buffers and bias (band 8, vtune 0.875 V, en low from 20 to 100 ns, schematic), the floor gate
-moved by at most 0.02 mV at tt, ss with -40 C, ff, and ff with 105 C and 1.71 V.
-`signoff sim signoff/traclk.toml vco --corner tt` gave the same 385.6 and 1142.7 MHz and
-4.14 mW as run T.
+moved by at most 0.1 mV during the pulse and 0.02 mV after it at tt, ss with -40 C, ff, and
+ff with 105 C and 1.71 V. `signoff sim signoff/traclk.toml vco --corner tt` gave the same
+385.6 and 1142.7 MHz and 4.14 mW as run T. The precharge adds 13 transistors, a resistor and
+a capacitor to the ring, which cost about 7 % more CPU in that bench (126 s against 117 s,
+one run each).
 
 `bias_start` is still missed at tt (846 ns), ff (677 ns) and at the cold ends of every corner
 (750 to 853 ns), against 640 ns, by the pump's own start above. It is not mended here. The

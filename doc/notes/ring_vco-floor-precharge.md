@@ -19,9 +19,10 @@ twice on its way in, in the bias bench and in scratch decks of the running ring,
 
 ## Fix
 1. The pass gate is lvt, 2/0.5 um nfet and 4/0.5 um pfet, and the park device on the output
-   a 0.5/0.5 um lvt pfet. The remaining error at ring_en is the follower's own offset, -3.4
-   to 3.3 mV over the corners and ends (`floor_offset_mv`).
+   a 0.5/0.5 um lvt pfet. The remaining error at ring_en is the follower's own offset, -3.44
+   to 3.33 mV over the corners and ends (`floor_offset_mv`).
 2. A slow pull-up of 0.42/10 um on 0.2 pF delays the follower's engagement by about 110 ns at
    ff and 250 ns at ss with -40 C after en falls, and en rising clears it at once. In the same
-   scratch deck the floor gate now moves by at most 0.02 mV over the 80 ns pulse at every
-   case tried, and the start is unchanged, since en is low from power-up.
+   scratch deck the floor gate now moves by at most 0.1 mV during the 80 ns pulse and
+   0.02 mV after it at every case tried, and the start is unchanged, since en is low from
+   power-up.
