@@ -24,6 +24,7 @@ TARGET_HZ = 800e6
 CYCLES = 5
 SKIP = 3
 STEPS_PER_CYCLE = 50
+RUN_LIMIT = 3
 
 
 class BenchError(Exception):
@@ -76,7 +77,7 @@ def band_levels(band, vdd):
     return [(f"vband{bit}", vdd if band >> bit & 1 else 0.0) for bit in (3, 2, 1, 0)]
 
 
-def simulate(name, points, vdd, power=False, retry=True):
+def simulate(name, points, vdd, power=False):
     """Runs every (band, vtune, guess_hz) point in one ngspice process; returns {point: Hz}."""
     work = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
@@ -89,7 +90,7 @@ def simulate(name, points, vdd, power=False, retry=True):
             control.append(f"alter {source} dc = {level:g}")
         control.append(f"alter vtune dc = {vtune:.5g}")
         step = 1 / (guess * STEPS_PER_CYCLE)
-        stop = (CYCLES + SKIP + 1) / guess
+        stop = RUN_LIMIT * (CYCLES + SKIP + 1) / guess
         control.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         wave = work / f"{name}_{index}.txt"
         files.append(wave)
@@ -99,6 +100,8 @@ def simulate(name, points, vdd, power=False, retry=True):
         control.append(f"wrdata {wave} {vectors}")
         control.append("destroy all")
 
+    # every run stops at the edge that completes its count, and its stop time only bounds a ring that is
+    # slower than its guess
     deck = work / f"{name}.sp"
     deck.write_text("\n".join([
         f"vco sweep {name}",
@@ -108,8 +111,12 @@ def simulate(name, points, vdd, power=False, retry=True):
         "",
         circuit(vdd),
         "",
+        f".meas tran last_edge when v(ck0)={vdd / 2:g} rise={SKIP + CYCLES + 1}",
+        ".options autostop klu",
         ".control",
         *control,
+        # quit before batch mode measures the emptied plot once more, which it reports as an error
+        "quit",
         ".endc",
         ".end",
         "",
@@ -128,16 +135,16 @@ def simulate(name, points, vdd, power=False, retry=True):
         raise BenchError(f"ngspice failed on {deck}: {detail} (log {log})")
 
     measured = {}
-    slow = []
     for point, wave in zip(points, files):
         try:
             data = read_wrdata(wave)
+            count = len(crossings(data["time"], data["v(ck0)"], vdd / 2))
+            if count < SKIP + CYCLES + 1:
+                raise ValueError(f"{count} rising edges of ck0 in {data['time'][-1] * 1e9:.1f} ns, "
+                                 f"{SKIP + CYCLES + 1} needed")
             ring = frequency(data["time"], data["v(r0)"], vdd / 2, skip=SKIP)
             clock = frequency(data["time"], data["v(ck0)"], vdd / 2, skip=SKIP)
         except (ValueError, KeyError) as error:
-            if retry and "too few" in str(error):
-                slow.append(point)
-                continue
             raise BenchError(f"band {point[0]} at vtune {point[1]:.3f} V: {error}") from None
         if abs(clock / ring - 1) > 0.01:
             raise BenchError(f"band {point[0]} at vtune {point[1]:.3f} V: ck0 runs at "
@@ -148,11 +155,6 @@ def simulate(name, points, vdd, power=False, retry=True):
             for supply in ("vring", "vbuffers"):
                 charge = -integral(data["time"], data[f"i({supply})"], edges[0], edges[-1])
                 measured[(supply, point[:2])] = charge / (edges[-1] - edges[0]) * vdd
-
-    # a point slower than its guess runs once more, three times as long
-    if slow:
-        measured.update(simulate(f"{name}_slow", [(band, vtune, guess / 3) for band, vtune, guess in slow],
-                                 vdd, power, retry=False))
     return measured
 
 
