@@ -17,6 +17,7 @@ SWEEP_BANDS = (0, 8, 15)
 CYCLES = 5
 SKIP = 2
 STEPS_PER_CYCLE = 50
+RUN_LIMIT = 3
 PUMP_CODES = (12, 16)
 GAIN_LATE = 0.2e-9
 GAIN_SETTLE = 2
@@ -46,6 +47,8 @@ def simulate(env, name, circuit, control, inverter=True):
         "set wr_vecnames",
         "set numdgt=12",
         *control,
+        # quit before batch mode measures the emptied plot once more, which it reports as an error
+        "quit",
         ".endc",
         ".end",
         "",
@@ -79,33 +82,36 @@ def ring_circuit(vdd):
     return lines
 
 
-def ring_runs(env, name, points, retry=True):
-    """Frequency at ck0 for each (band, vtune, temp, guess_hz) point, all in one ngspice process."""
+def ring_runs(env, name, points):
+    """Frequency at ck0 for each (band, vtune, temp, guess_hz) point, all in one ngspice process.
+    Each run stops at the edge that completes its count, and its stop time only bounds a ring
+    slower than its guess."""
     vdd = env["vdd"]
+    edges = SKIP + CYCLES + 1
     control, files = [], []
     for index, (band, vtune, temp, guess) in enumerate(points):
         control += [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in (3, 2, 1, 0)]
         step = 1 / (guess * STEPS_PER_CYCLE)
-        stop = (CYCLES + SKIP + 1) / guess
+        stop = RUN_LIMIT * edges / guess
         wave = env["folder"] / f"{name}_{index}.txt"
         wave.unlink(missing_ok=True)
         files.append(wave)
         control += [f"alter vtune dc = {vtune:.5g}", f"option temp = {temp:g}",
                     f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {wave} v(ck0)", "destroy all"]
-    simulate(env, name, ring_circuit(vdd), control)
-    measured, slow = {}, []
+    circuit = [*ring_circuit(vdd), f".meas tran last_edge when v(ck0)={vdd / 2:g} rise={edges}",
+               ".options autostop klu"]
+    simulate(env, name, circuit, control)
+    measured = {}
     for point, wave in zip(points, files):
         data = read_wrdata(wave)
         try:
+            count = len(measure.crossings(data["time"], data["v(ck0)"], vdd / 2))
+            if count < edges:
+                raise ValueError(f"{count} rising edges in {data['time'][-1] * 1e9:.1f} ns, {edges} needed")
             measured[point[:3]] = measure.frequency(data["time"], data["v(ck0)"], vdd / 2, skip=SKIP)
         except ValueError as error:
-            if retry and "too few" in str(error):
-                slow.append(point)
-                continue
             raise BlockFitError(f"band {point[0]} at {point[1]:.3f} V and {point[2]:g} C: {error}") from None
         wave.unlink()
-    if slow:
-        measured.update(ring_runs(env, f"{name}_slow", [(*point[:3], point[3] / 3) for point in slow], False))
     return measured
 
 
@@ -170,6 +176,7 @@ def pump_currents(env):
         f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
         "xpump up upb dn dnb code4 code3 code2 code1 code0 preset vmid ibias_pump vctrl vrep vdd 0 charge_pump",
         f"vhold vctrl 0 {vmid}",
+        ".options klu",
     ]
     control, runs = [], []
     for code in PUMP_CODES:
@@ -231,14 +238,12 @@ def pump_gain(env):
         f".ic v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
         "ven en 0 0",
         *[f"vband{bit} band{bit} 0 0" for bit in (3, 2, 1, 0)],
+        # the stopped ring's input is the filter's load, and its buffers load nothing here
         "xring vtune band3 band2 band1 band0 ibias_ring en r0 r1 r2 r3 r4 r5 r6 r7 vdd 0 ring_vco",
-        "xbuffers r0 r1 r2 r3 r4 r5 r6 r7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 phase_buffers",
-        "xdivin ck0 0 0 vdd vdd divin sky130_fd_sc_hd__inv_1",
-        *[line for phase in range(8) for line in (f"cload{phase} ck{phase} 0 50f",
-          f"xload{phase} ck{phase} 0 0 vdd vdd mux{phase} sky130_fd_sc_hd__inv_1")],
         # the net charge is a tenth of each pulse's charge, so the default reltol leaves it
         # wrong by up to 0.8 fC
         ".option reltol=1e-4",
+        ".options klu",
     ]
     waves = {name: env["folder"] / f"pump_gain_{name}.txt" for name in ("aligned", "late")}
     control = []
@@ -246,7 +251,7 @@ def pump_gain(env):
         waves[name].unlink(missing_ok=True)
         control += [f"alterparam late = {late:g}", "reset", "tran 5p 130n 0 100p",
                     f"wrdata {waves[name]} {' '.join(spur.LOCK_COLUMNS)}"]
-    simulate(env, "pump_gain", circuit, control)
+    simulate(env, "pump_gain", circuit, control, inverter=False)
     try:
         runs = {name: spur.lock_run(wave, GAIN_SETTLE, GAIN_CYCLES) for name, wave in waves.items()}
         for run in runs.values():
@@ -277,10 +282,12 @@ def pfd_reset(env):
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
         "xpump up upb dn dnb code4 code3 code2 code1 code0 preset vmid ibias_pump vctrl vrep vdd 0 charge_pump",
         f"vhold vctrl 0 {fitting.VCENTER * fitting.scale(vdd)}",
+        ".options klu",
     ]
     wave = env["folder"] / "pfd.txt"
     wave.unlink(missing_ok=True)
-    simulate(env, "pfd", circuit, ["tran 5p 45n 0 5p", f"wrdata {wave} v(up) v(dn)"], inverter=False)
+    # the second pair of edges, at 25 ns, is measured
+    simulate(env, "pfd", circuit, ["tran 5p 30n 0 5p", f"wrdata {wave} v(up) v(dn)"], inverter=False)
     data = read_wrdata(wave)
     try:
         widths = [fitting.pulse_width(data["time"], data[node], vdd / 2, after=20e-9) for node in ("v(up)", "v(dn)")]

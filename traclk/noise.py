@@ -34,6 +34,7 @@ POINTS_PER_DECADE = 100
 CSV_POINTS_PER_DECADE = 20
 
 RING_NODES = [f"r{index}" for index in range(8)]
+GATES = ("vbn", "vbp")
 # stage 1 drives r5 from r0 and r4, and its other output is r1
 KICKED_NODE = "r5"
 STAGE_PORTS = {"inp": "r0", "inn": "r4", "outp": "r5", "outn": "r1"}
@@ -307,7 +308,8 @@ class Runner:
     def write(self, name, title, lines, control, sparse=False):
         self.folder.mkdir(exist_ok=True)
         deck = self.folder / f"{name}.sp"
-        options = ".options method=trap" + (" sparse" if sparse else "")
+        # klu solves the transients, and sparse the .noise and .ac decks, since klu breaks .noise
+        options = ".options method=trap " + ("sparse" if sparse else "klu")
         deck.write_text("\n".join([
             title,
             f".include {self.env.header}",
@@ -389,22 +391,36 @@ def start_in_flight(vdd):
 
 # operating point of the ring near 800 MHz
 
-def ring_run(runner, band, vtune, tag, extra=()):
-    """Frequency of the ring and the mean of its two starving gate voltages."""
+def ring_runs(runner, band, cases, tag):
+    """Frequency of the ring and the mean of its two starving gate voltages for each case of
+    vtune and the currents drawn from the gates, all in one ngspice process."""
     env = runner.env
-    data = runner.folder / f"ring_{tag}.txt"
-    deck = runner.write(f"ring_{tag}", "ring frequency", [*oscillator_lines(env.vdd, band, vtune),
-                                                          start_in_flight(env.vdd), *extra],
-                        [f"tran {SEARCH_STEP} {SEARCH_TIME} 0 {SEARCH_STEP}",
-                         f"wrdata {data} v(r5) v(xring.vbn) v(xring.vbp)"])
-    runner.run(deck)
-    wave = runner.wave(data)
-    late = wave["time"] > SETTLED
-    try:
-        hz = frequency(wave["time"][late], wave["v(r5)"][late], env.vdd / 2, skip=1)
-    except ValueError as error:
-        raise NoiseError(f"band {band} at vtune {vtune:.3f} V: {error}") from None
-    return hz, float(np.mean(wave["v(xring.vbn)"][late])), float(np.mean(wave["v(xring.vbp)"][late]))
+    lines = [*oscillator_lines(env.vdd, band, cases[0][0]), start_in_flight(env.vdd),
+             *(f"ipull{gate} xring.{gate} 0 dc 0" for gate in GATES)]
+    control, files = [], []
+    for index, (vtune, pulls) in enumerate(cases):
+        data = runner.folder / f"ring_{tag}_{index}.txt"
+        files.append(data)
+        control += [f"alter vtune dc={vtune:.6f}",
+                    *(f"alter ipull{gate} dc={pulls.get(gate, 0.0):g}" for gate in GATES),
+                    f"tran {SEARCH_STEP} {SEARCH_TIME} 0 {SEARCH_STEP}",
+                    f"wrdata {data} v(r5) v(xring.vbn) v(xring.vbp)", "destroy all"]
+    runner.run(runner.write(f"ring_{tag}", "ring frequency", lines, control))
+    found = []
+    for (vtune, _), data in zip(cases, files):
+        wave = runner.wave(data)
+        late = wave["time"] > SETTLED
+        try:
+            hz = frequency(wave["time"][late], wave["v(r5)"][late], env.vdd / 2, skip=1)
+        except ValueError as error:
+            raise NoiseError(f"band {band} at vtune {vtune:.3f} V: {error}") from None
+        found.append((hz, float(np.mean(wave["v(xring.vbn)"][late])), float(np.mean(wave["v(xring.vbp)"][late]))))
+    return found
+
+
+def ring_run(runner, band, vtune, tag):
+    """ring_runs for one vtune with the gates left alone."""
+    return ring_runs(runner, band, [(vtune, {})], tag)[0]
 
 
 def ring_frequency(runner, band, vtune, tag):
@@ -418,10 +434,13 @@ def gate_weights(runner, band, vtune):
     """Shares of the two starving gates, vbn and vbp, in the ring's response to vtune. A
     step of vtune moves both, and a current drawn from each gate in turn gives the ring's
     gain from each, whichever gate the bias derives from the other."""
-    base = runner.frequencies.get((band, round(vtune, 6))) or ring_run(runner, band, vtune, "gates")
-    tuned = ring_run(runner, band, vtune + GATE_STEP, "gates_vtune")
-    pulls = [ring_run(runner, band, vtune, f"gates_{gate}", [f"igates xring.{gate} 0 dc {GATE_CURRENT}"])
-             for gate in ("vbn", "vbp")]
+    cases = [(vtune + GATE_STEP, {}), *((vtune, {gate: GATE_CURRENT}) for gate in GATES)]
+    base = runner.frequencies.get((band, round(vtune, 6)))
+    if base is None:
+        base, *found = ring_runs(runner, band, [(vtune, {}), *cases], "gates")
+    else:
+        found = ring_runs(runner, band, cases, "gates")
+    tuned, *pulls = found
     return gate_shares(base, tuned, pulls)
 
 
