@@ -8,7 +8,6 @@ import math
 import os
 import shlex
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +23,6 @@ from traclk.block_fit import TEMPERATURES, BlockFitError, block_fit  # noqa: E40
 FIXED_BAND = 8
 STEP_RATIO = 16
 STEP_CYCLES = 20
-RAMP_WORKERS = 2
 
 
 class BenchError(RuntimeError):
@@ -132,22 +130,19 @@ def main():
     print(f"step_error_10_ps = {errors[10] * 1e12:.1f}")
     print(f"step_last_error_ps = {errors[-1] * 1e12:.1f}")
 
-    # temperature ramp with the logic in the loop, both ways at N = 12 and 16, two runs at a time
-    # and the jitter budget beside them, since neither needs the other
+    # jitter budget, then the temperature ramp with the logic in the loop, both ways at N = 12 and 16
+    # every run goes alone, since runs side by side took up to half as much CPU again
+    try:
+        estimate = jitter_budget(fit, results[STEP_RATIO])
+    except noise.NoiseError as error:
+        raise BenchError(f"jitter budget: {error}") from None
     runs = [(ratio, cold_to_hot) for ratio in (12, 16) for cold_to_hot in (True, False)]
-    with ThreadPoolExecutor(1) as background:
-        budget_job = background.submit(jitter_budget, fit, results[STEP_RATIO])
-        try:
-            model_loop.compile_models(folder)
-            model_loop.compile_logic(folder)
-            with ThreadPoolExecutor(RAMP_WORKERS) as pool:
-                ramps = list(pool.map(lambda run: model_loop.ramp(fit, folder, *run), runs))
-        except model_loop.ModelError as error:
-            raise BenchError(str(error)) from None
-        try:
-            estimate = budget_job.result()
-        except noise.NoiseError as error:
-            raise BenchError(f"jitter budget: {error}") from None
+    try:
+        model_loop.compile_models(folder)
+        model_loop.compile_logic(folder)
+        ramps = [model_loop.ramp(fit, folder, *run) for run in runs]
+    except model_loop.ModelError as error:
+        raise BenchError(str(error)) from None
     held, margin, records = True, math.inf, []
     for (ratio, cold_to_hot), record in zip(runs, ramps):
         tag = f"ramp_n{ratio}_{'up' if cold_to_hot else 'down'}"

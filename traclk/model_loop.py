@@ -25,6 +25,7 @@ RAMP_START = 44e-6
 WINDOW_TIME = 128 * PERIOD
 RAMP = 100e-6
 HOLD = 4e-6
+RAMP_STEP = 2e-9
 
 
 class ModelError(RuntimeError):
@@ -208,7 +209,7 @@ def ramp(fit, folder, ratio, cold_to_hot, cold=-40.0, hot=105.0, start=RAMP_STAR
     stop = ramp_end + HOLD
     name = name or f"ramp_n{ratio}_{'up' if cold_to_hot else 'down'}"
     writes = startup_writes(ratio, ENABLE if band is None else ENABLE | MANUAL, band)
-    view, cpu = logic_transient(fit, folder, name, stop, writes=writes,
+    view, cpu = logic_transient(fit, folder, name, stop, step=RAMP_STEP, writes=writes,
                                 temperature=[(0, begin), (start, begin), (ramp_end, end), (stop, end)])
 
     time = view["time"]
@@ -536,8 +537,8 @@ def logic_transient(fit, folder, name, stop, step=1e-9, **options):
 
 def digital_view(wave, vdd):
     """Waveform with logic outputs thresholded at vdd/2 and the buses as integers. An output
-    that stays between a quarter and three quarters of vdd for over 2.5 ns, longer than two of
-    the run's largest steps, is unknown, an error."""
+    that stays between a quarter and three quarters of vdd for over 2.5 ns, longer than the
+    largest step of any run here (2 ns), is unknown, an error."""
     view = {"time": wave["time"]}
     for name, values in wave.items():
         if name.startswith("v(") and name.endswith(")"):
