@@ -139,7 +139,7 @@ def main():
     runs = [(ratio, cold_to_hot) for ratio in (12, 16) for cold_to_hot in (True, False)]
     try:
         model_loop.compile_models(folder)
-        model_loop.compile_logic(folder)
+        model_loop.compile_logic_library(folder)
         ramps = [model_loop.ramp(fit, folder, *run) for run in runs]
     except model_loop.ModelError as error:
         raise BenchError(str(error)) from None

@@ -21,7 +21,9 @@ aout [upd dnd] [up dn] drive
 + unit_up = 1.67u unit_down = 1.67u vlow = 0.45 vhigh = 1.30 vmid = 0.875 rpreset = 10k
 .param edge = {0.01 * vdd}
 .func level(x) {1 / (1 + exp((vdd / 2 - x) / edge))}
-bcode code vss v = 16 * level(v(code4)) + 8 * level(v(code3)) + 4 * level(v(code2)) + 2 * level(v(code1)) + level(v(code0))
+* the code lines sit at the rails and change only with a register write, so a linear sum stands
+* for the thresholds, and costs no exponential at every iteration
+bcode code vss v = (16 * v(code4) + 8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / vdd
 * the roll-off is centred 40 mV outside the range, so a loop that needs more leaves the range
 bup vss vctrl i = v(code) * level(v(bias_en)) * unit_up * level(v(up)) / (1 + exp((v(vctrl) - vhigh - 0.04) / 0.008))
 bdown vctrl vss i = v(code) * level(v(bias_en)) * unit_down * level(v(dn)) / (1 + exp((vlow - 0.04 - v(vctrl)) / 0.008))
@@ -65,6 +67,7 @@ xpump up dn code4 code3 code2 code1 code0 preset bias_en vctrl vrep vdd vss mode
 + unit_up = {unit_up} unit_down = {unit_down} vlow = {0.45 * scale} vhigh = {1.30 * scale} vmid = {0.875 * scale}
 xfilter vctrl vtune vss model_filter r1 = {r1} c1 = {c1} c2 = {c2} r3 = {r3} c3 = {c3}
 xcomparator vrep ref mode lo hi vdd vss model_comparator
-benable enable vss v = vdd / (1 + exp((vdd / 2 - v(ring_en)) / (0.01 * vdd))) / (1 + exp((vdd / 2 - v(bias_en)) / (0.01 * vdd)))
+* the oscillator reads enable at vdd/2, where the product crosses as the last of the two lines does
+benable enable vss v = v(ring_en) * v(bias_en) / vdd
 nring vtune band3 band2 band1 band0 ratio4 ratio3 ratio2 ratio1 ratio0 enable temp detune fb ring_divider_fit
 .ends model_loop

@@ -275,3 +275,37 @@ def test_digital_view_reads_levels_and_refuses_an_unknown():
     del wave["v(band3)"]
     with pytest.raises(model_loop.ModelError):
         model_loop.digital_view(wave, 1.8)
+
+
+def test_port_headers_keep_the_order_and_the_directions():
+    header = "\n".join(["class Vlng {", "    VL_IN8(&clock,0,0);", "    VL_INOUT16(&pads,11,0);",
+                        "    VL_IN(&inputs,16,0);", "    VL_OUT8(&state,3,0);", "    VL_OUT(&outputs,30,0);", "};"])
+    tables = model_loop.port_headers(header)
+    assert tables["inputs"] == "VL_DATA(8,clock,0,0)\nVL_DATA(,inputs,16,0)\n"
+    assert tables["outputs"] == "VL_DATA(8,state,3,0)\nVL_DATA(,outputs,30,0)\n"
+    assert tables["inouts"] == "VL_DATA(16,pads,11,0)\n"
+
+
+@pytest.mark.parametrize("header", ["", "VL_IN(&inputs,16,0);", "VL_OUT(&outputs,30,0);",
+                                    "VL_INW(&inputs,99,0,4);\nVL_OUT(&outputs,30,0);", "VL_IN(&inputs,sixteen,0);"])
+def test_port_headers_refuse_missing_and_wide_ports(header):
+    with pytest.raises(model_loop.ModelError):
+        model_loop.port_headers(header)
+
+
+def test_verilator_logic_swaps_only_the_simulator(tmp_path):
+    copy = model_loop.verilator_logic(tmp_path, tmp_path / "control_logic.so")
+    original, swapped = model_loop.LOGIC.read_text().splitlines(), copy.read_text().splitlines()
+    changed = [(old, new) for old, new in zip(original, swapped) if old != new]
+    assert len(original) == len(swapped) and len(changed) == 1
+    assert "ivlng" in changed[0][0] and "ivlng" not in changed[0][1]
+    assert f'simulation = "{tmp_path / "control_logic.so"}"' in changed[0][1]
+    assert changed[0][1].endswith("delay = 300e-12)")
+
+
+def test_verilator_logic_fails_without_the_icarus_card(tmp_path, monkeypatch):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(model_loop.LOGIC.read_text().replace("ivlng", "other"))
+    monkeypatch.setattr(model_loop, "LOGIC", garbled)
+    with pytest.raises(model_loop.ModelError):
+        model_loop.verilator_logic(tmp_path, tmp_path / "control_logic.so")

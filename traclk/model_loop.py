@@ -2,6 +2,7 @@
 logic by d_cosim, and the temperature ramp with the logic in the loop."""
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -18,6 +19,8 @@ LOGIC = ROOT / "model/control_logic.spice"
 RTL = ROOT / "rtl"
 COSIM_TOP = "traclk_logic_cosim"
 COSIM_IMAGE = "control_logic.vvp"
+COSIM_LIBRARY = "control_logic.so"
+VERILATOR_PREFIX = "Vlng"
 PERIOD = 1 / fitting.REFERENCE_HZ
 REFERENCE_START = 5e-9
 RATIOS = range(12, 17)
@@ -209,7 +212,7 @@ def ramp(fit, folder, ratio, cold_to_hot, cold=-40.0, hot=105.0, start=RAMP_STAR
     stop = ramp_end + HOLD
     name = name or f"ramp_n{ratio}_{'up' if cold_to_hot else 'down'}"
     writes = startup_writes(ratio, ENABLE if band is None else ENABLE | MANUAL, band)
-    view, cpu = logic_transient(fit, folder, name, stop, step=RAMP_STEP, writes=writes,
+    view, cpu = logic_transient(fit, folder, name, stop, step=RAMP_STEP, verilator=True, writes=writes,
                                 temperature=[(0, begin), (start, begin), (ramp_end, end), (stop, end)])
 
     time = view["time"]
@@ -357,6 +360,78 @@ def compile_logic(folder):
     return folder / COSIM_IMAGE
 
 
+def port_headers(text):
+    """The port tables that ngspice's Verilator shim includes (inputs.h, outputs.h and inouts.h),
+    from the top class header that Verilator writes. A port wider than 64 bits is refused."""
+    tables = {"inputs": [], "outputs": [], "inouts": []}
+    kinds = {"IN": "inputs", "OUT": "outputs", "INOUT": "inouts"}
+    for kind, size, wide, name, msb, lsb in re.findall(r"\bVL_(INOUT|IN|OUT)(\d*)(W?)\(&(\w+),(\d+),(\d+)", text):
+        if wide:
+            raise ModelError(f"port {name} is wider than 64 bits, which the shim cannot take")
+        tables[kinds[kind]].append(f"VL_DATA({size},{name},{msb},{lsb})")
+    if not tables["inputs"] or not tables["outputs"]:
+        raise ModelError("the Verilator header declares no input or no output port")
+    return {kind: "".join(f"{line}\n" for line in lines) for kind, lines in tables.items()}
+
+
+def compile_logic_library(folder):
+    """The RTL built by Verilator into a shared library for d_cosim, in the run folder, as
+    ngspice's vlnggen script builds it: Verilator, the port tables, the shim, a shared link."""
+    folder = Path(folder).resolve()
+    sources = sorted(str(path) for path in RTL.glob("*.sv"))
+    if not sources:
+        raise ModelError(f"no SystemVerilog in {RTL}")
+    ngspice_path = shutil.which("ngspice")
+    shim = Path(ngspice_path).resolve().parents[1] / "share/ngspice/scripts/src" if ngspice_path else None
+    if shim is None or not (shim / "verilator_shim.cpp").is_file():
+        raise ModelError("ngspice's Verilator shim (share/ngspice/scripts/src/verilator_shim.cpp) is missing")
+    build = folder / "control_logic_build"
+    shutil.rmtree(build, ignore_errors=True)
+    log = folder / "cosim_build.log"
+    log.write_text("")
+    verilator = ["verilator", "--Mdir", str(build), "--prefix", VERILATOR_PREFIX, "--top-module", COSIM_TOP,
+                 "-Wno-fatal", "--CFLAGS", "-fpic", "--CFLAGS", f"-I{shim}", "--cc"]
+
+    def tool(command):
+        try:
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise ModelError(f"{command[0]} could not run: {error}") from None
+        with log.open("a") as handle:
+            handle.write(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}")
+        if result.returncode != 0:
+            raise ModelError(f"{command[0]} failed on the RTL: {(result.stdout + result.stderr).strip()[-400:]}")
+
+    tool([*verilator, *sources])
+    try:
+        tables = port_headers((build / f"{VERILATOR_PREFIX}.h").read_text())
+    except OSError as error:
+        raise ModelError(f"Verilator wrote no top header: {error}") from None
+    for kind, text in tables.items():
+        (build / f"{kind}.h").write_text(text)
+    tool([*verilator, "--build", "--exe", str(shim / "verilator_main.cpp"), str(shim / "verilator_shim.cpp"),
+          *sources])
+    objects = [build / name for name in ("verilator_shim.o", "verilated.o", "verilated_threads.o",
+                                         f"{VERILATOR_PREFIX}__ALL.a")]
+    tool(["g++", "--shared", *map(str, objects), "-pthread", "-o", COSIM_LIBRARY])
+    if not (folder / COSIM_LIBRARY).is_file():
+        raise ModelError(f"the link wrote no {COSIM_LIBRARY}")
+    return folder / COSIM_LIBRARY
+
+
+def verilator_logic(folder, library):
+    """A copy of the control logic subcircuit in the run folder whose d_cosim runs the Verilator
+    library in place of Icarus, with the same delay."""
+    text = LOGIC.read_text()
+    card = re.findall(r'^\.model rtl d_cosim\(simulation = "ivlng" .*delay = (\S+)\)$', text, re.M)
+    if len(card) != 1:
+        raise ModelError(f"{LOGIC} has no single Icarus model card for d_cosim")
+    copy = Path(folder) / "control_logic_verilator.spice"
+    copy.write_text(re.sub(r'^\.model rtl d_cosim\(.*$', f'.model rtl d_cosim(simulation = "{library}" '
+                           f'delay = {card[0]})', text, flags=re.M))
+    return copy
+
+
 def startup_writes(ratio, control=ENABLE, band=None, code=None, at=FIRST_WRITE):
     """Register writes that set NDIV, ICP (N unless given) and, for a manual band, BAND, then CTRL."""
     writes = [(NDIV, ratio), (ICP, ratio if code is None else code)]
@@ -412,11 +487,12 @@ def register_bus(writes, watches, vdd):
 
 
 def logic_loop_lines(fit, temperature, detune=0.0, writes=(), watches=(), ring="live", reference_shift=0.0,
-                     reference_stop=None):
+                     reference_stop=None, logic=LOGIC):
     """The model loop under the control logic. temperature and detune are a value or a list of
     (time, value) corners. ring is "live", "latched" (held off until the first low pulse of
     ring_en) or "dead". reference_shift delays the reference of the pfd and comparators against
-    the logic's; reference_stop holds the reference low from that time on."""
+    the logic's; reference_stop holds the reference low from that time on. logic is the file of
+    the control logic subcircuit."""
     vdd = fit["vdd"]
     loop = fit["loop"]
     instance = " ".join(f"{key}={loop[key]:.8g}" for key in fitting.LOOP_KEYS)
@@ -429,7 +505,7 @@ def logic_loop_lines(fit, temperature, detune=0.0, writes=(), watches=(), ring="
     lines = [
         f".param vdd={vdd}",
         f".include {SUBCIRCUITS}",
-        f".include {LOGIC}",
+        f".include {logic}",
         f"vdd vdd 0 {vdd}",
         "nref ref_free reference_fit",
         f"vreset reset_n 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE:.6g} {vdd})",
@@ -500,13 +576,20 @@ LOGIC_VECTORS = ("ref", "ref_loop", "fb", "vctrl", "vtune", "ring_loop_en", *LOG
                  *(f"reg_read_data{bit}" for bit in reversed(range(8))))
 
 
-def logic_transient(fit, folder, name, stop, step=1e-9, **options):
+def logic_transient(fit, folder, name, stop, step=1e-9, verilator=False, **options):
     """Runs the model loop under the logic to `stop` and returns its waveform, with the digital
-    outputs as booleans and band, ratio and reg_read_data as integers."""
+    outputs as booleans and band, ratio and reg_read_data as integers. The logic runs in Icarus,
+    or in Verilator when asked."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     compiled = compile_models(folder)
-    if not (folder / COSIM_IMAGE).is_file():
+    logic = LOGIC
+    if verilator:
+        library = folder / COSIM_LIBRARY
+        if not library.is_file():
+            compile_logic_library(folder)
+        logic = verilator_logic(folder, library)
+    elif not (folder / COSIM_IMAGE).is_file():
         compile_logic(folder)
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
@@ -515,7 +598,7 @@ def logic_transient(fit, folder, name, stop, step=1e-9, **options):
     deck.write_text("\n".join([
         f"traclk loop model under the control logic: {name}",
         model_card(fit, 0.75),
-        *logic_loop_lines(fit, **options),
+        *logic_loop_lines(fit, logic=logic, **options),
         ".control",
         "set num_threads=1",
         *(f"pre_osdi {path}" for path in compiled),
