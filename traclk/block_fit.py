@@ -317,7 +317,7 @@ def filter_values(env):
     nodes = ("vctrl", "zero", "vtune")
     waves = [env["folder"] / f"filter_{node}.txt" for node in nodes]
     vectors = "v(vctrl) v(xfilter.zero) v(vtune)"
-    control = ["op"]
+    control = []
     for node, wave in zip(nodes, waves):
         wave.unlink(missing_ok=True)
         control += [f"alter iprobe{other} acmag={int(other == node)}" for other in nodes]
