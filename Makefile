@@ -21,8 +21,14 @@ build:
 test:
 	$(PYTHON) -m pytest -q tests
 
-vco loop model ring:
+vco model ring:
 	signoff sim signoff/traclk.toml $@ --corner $(CORNER)
+
+# the loop at one corner and one ratio of 12 to 16 (make loop CORNER=ff N=13); CI runs N = 16
+N ?= 16
+
+loop:
+	signoff sim signoff/traclk.toml loop --corner $(CORNER) --at n=$(N)
 
 logic:
 	signoff sim signoff/traclk.toml logic --corner tt
@@ -50,9 +56,9 @@ isf:
 	    "receiver ISF, crc bench, $(CORNER)$(if $(TEMP), at $(TEMP) C), schematic"
 	@echo "plot: build/receiver_isf.png"
 
-# the whole transistor loop for 2 us, over an hour a corner, so outside CI
+# the whole transistor loop from the preset, some hours a corner, so outside CI
 loop-full:
-	signoff sim benches/loop_full.toml loop --corner $(CORNER) --out build/loop_full
+	signoff sim benches/loop_full.toml loop --corner $(CORNER) --at n=$(N) --out build/loop_full
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -9,7 +9,7 @@ import resource
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import CancelledError, Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,23 +17,25 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from traclk import kit, measure, ngspice  # noqa: E402
+from traclk import kit, loop_verdict, measure, ngspice  # noqa: E402
 from traclk.waveform import SimulationError, check_log, read_raw, read_wrdata  # noqa: E402
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 16
+RATIOS = range(12, 17)
 TARGET_HZ = RATIO * REFERENCE_HZ
 FEEDBACK_LATE = 1e-9
-RUN_TIME = 2e-6
-SETTLE_TIME = 2.4e-6
-POWER_WINDOW = 200e-9
+PRESET_LATE = PERIOD * 30 / 360
 STEP = 20e-12
 LEAD_IN_DEGREES = 30
 LEAD_IN = PERIOD * LEAD_IN_DEGREES / 360
 SHUNT_CAPACITANCE = 0.5e-12
-EDGE_TIME = 70e-9
-EDGE_COUNT = 2
+CONTROL_RANGE = (0.45, 1.30)
+CURVE_POINTS = (0.45, 0.65, 1.10, 1.30)
+GAIN_STEP = 0.05
+SETTLE_DRIFT = 1e-12
+SETTLE_MAX_CYCLES = 300
 BLOCKS = ("receiver", "pfd", "charge_pump", "ring_vco", "phase_buffers", "divider", "bias", "window_comparator")
 
 LOCK_TOLERANCE = 5e-5
@@ -44,10 +46,7 @@ SEARCH_TIME = 80e-9
 SEARCH_SETTLE = 10e-9
 SNAPSHOT_AFTER_FEEDBACK = 2e-9
 STEP_CYCLES = 20
-SPE_CYCLES = 20
-DRIFT_LIMIT = 2e-12
-SIGN_THRESHOLD = 50e-12
-ENVELOPE_MARGIN = 100e-12
+SPE_CYCLES = 30
 PARTS = ("prelim", "search", "settle", "step", "spe")
 
 
@@ -61,7 +60,7 @@ CPU_LOCK = threading.Lock()
 
 def environment():
     try:
-        return {
+        env = {
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "folder": Path(os.environ["SIGNOFF_DIR"]),
@@ -71,6 +70,32 @@ def environment():
         }
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+    env["ratio"] = ratio_of(os.environ.get("SIGNOFF_N", ""))
+    return env
+
+
+def ratio_of(text):
+    """Division ratio from signoff's n parameter (signoff sim ... --at n=13), 16 without it."""
+    if not text:
+        return 16
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"n = {text!r} is not a number") from None
+    if value != int(value) or int(value) not in RATIOS:
+        raise BenchError(f"n = {text} is not a ratio from {RATIOS[0]} to {RATIOS[-1]}")
+    return int(value)
+
+
+def configure(ratio):
+    global RATIO, TARGET_HZ
+    RATIO = ratio
+    TARGET_HZ = ratio * REFERENCE_HZ
+
+
+def preset_voltage(vdd):
+    """The ladder's mid tap, to which the pump presets vctrl."""
+    return 0.875 * vdd / 1.8
 
 
 def bits(value, width):
@@ -115,9 +140,9 @@ def oscillator_lines(env, models, band, vtune):
 
 def top_level(models, oscillator=None, idle_pump=False):
     """spice/traclk.spice with the named blocks swapped for their stand-ins. With
-    `oscillator` (frequency, slope, centre voltage and, optionally, the feedback edge's
-    crossings from measure.rising_edge_shape) the ring, buffers and divider become the fitted
-    phase integrator. With `idle_pump` the pump's switches are tied off and the PFD
+    `oscillator` (the ring's measured frequency against vtune and the feedback edge's
+    crossings from measure.rising_edge_shape) the ring, buffers and divider become the
+    fitted phase integrator. With `idle_pump` the pump's switches are tied off and the PFD
     drives nothing, so the loop stays open with every other block in place."""
     text = (ROOT / "spice/traclk.spice").read_text()
     lines = []
@@ -127,11 +152,8 @@ def top_level(models, oscillator=None, idle_pump=False):
         if oscillator and name in ("phase_buffers", "divider"):
             continue
         if oscillator and name == "ring_vco":
-            frequency, slope, centre, *edge = oscillator
-            crossings = "".join(f" rise{round(100 * level)}={offset:.6g}"
-                                for level, offset in zip(measure.EDGE_LEVELS, edge[0])) if edge else ""
-            lines.append(f"xoscillator vtune ring_en fb vdd vss oscillator_divider_model fcenter={frequency} "
-                         f"kfrac={slope / frequency} vcenter={centre} ratio={RATIO}{crossings}")
+            lines.append(f"xoscillator vtune ring_en fb vdd vss oscillator_divider_model ratio={RATIO}"
+                         + oscillator_parameters(oscillator))
             continue
         if idle_pump and name == "pfd":
             fields[3:7] = ["pfd_up", "pfd_upb", "pfd_dn", "pfd_dnb"]
@@ -141,6 +163,31 @@ def top_level(models, oscillator=None, idle_pump=False):
             fields[-1] += "_model"
         lines.append(" ".join(fields) if name else line)
     return "\n".join(lines)
+
+
+CURVE_SIZE = 9
+CURVE_ENDS = (0.0, 2.0)
+
+
+def oscillator_parameters(oscillator):
+    """Parameters of oscillator_divider_model: the measured curve, carried on along its end
+    segments to 0 and 2 V so that the table covers every vtune, and the feedback edge's
+    crossings."""
+    tunes, frequencies = (np.array(values, dtype=float) for values in zip(*oscillator["curve"]))
+    if len(tunes) != CURVE_SIZE - 2 or np.any(np.diff(tunes) <= 0) or tunes[0] <= CURVE_ENDS[0] \
+            or tunes[-1] >= CURVE_ENDS[1] or np.any(frequencies <= 0):
+        raise BenchError(f"the oscillator curve needs {CURVE_SIZE - 2} points of rising vtune inside "
+                         f"{CURVE_ENDS[0]} to {CURVE_ENDS[1]} V")
+    low = frequencies[0] + (CURVE_ENDS[0] - tunes[0]) * (frequencies[1] - frequencies[0]) / (tunes[1] - tunes[0])
+    high = frequencies[-1] + (CURVE_ENDS[1] - tunes[-1]) * (frequencies[-1] - frequencies[-2]) / (tunes[-1] - tunes[-2])
+    # a floor keeps the phase moving forward, as the ring's own floor current does
+    tunes = np.concatenate(([CURVE_ENDS[0]], tunes, [CURVE_ENDS[1]]))
+    frequencies = np.concatenate(([max(low, 0.1 * frequencies[0])], frequencies, [high]))
+    points = "".join(f" tune{index}={tune:.6g} freq{index}={frequency:.9g}"
+                     for index, (tune, frequency) in enumerate(zip(tunes, frequencies)))
+    crossings = "".join(f" rise{round(100 * level)}={offset:.6g}"
+                        for level, offset in zip(measure.EDGE_LEVELS, oscillator.get("edge") or ()))
+    return points + crossings
 
 
 def ring_start(vdd, behavioural, snapshot):
@@ -229,9 +276,9 @@ def loop_lines(env, models, band, code, state, start, oscillator=None, idle_pump
     ]
 
 
-def write_deck(env, name, title, lines, analysis, vectors, models, behavioural=False):
+def write_deck(env, name, title, lines, analysis, vectors, models, behavioural=False, data_command=True):
     """A deck that writes `vectors` with wrdata, or every vector to a binary raw file when
-    `vectors` is None."""
+    `vectors` is None. Without `data_command` the analysis writes its own files."""
     folder = env["folder"]
     deck = folder / f"{name}.sp"
     data = folder / f"{name}.{'raw' if vectors is None else 'txt'}"
@@ -239,13 +286,17 @@ def write_deck(env, name, title, lines, analysis, vectors, models, behavioural=F
     includes = [f".include {env['header']}", f".include {env['netlist']}"]
     if models or behavioural:
         includes.append(f".include {ROOT / 'model/blocks.spice'}")
+    if vectors is None:
+        output = [f"write {data}"]
+    else:
+        output = [f"wrdata {data} {' '.join(vectors)}"] if data_command else []
     text = "\n".join([
         title,
         *includes,
         kit.inverter(BenchError),
         *lines,
         # a path to ground on every node, for the operating point of the divider's dynamic nodes
-        ".options method=trap rshunt=1e12",
+        ".options method=trap rshunt=1e12 klu",
         ".save all" if vectors is None else f".save {' '.join(vectors)}",
         ".control",
         "set num_threads=1",
@@ -253,7 +304,7 @@ def write_deck(env, name, title, lines, analysis, vectors, models, behavioural=F
         "set wr_vecnames",
         "set numdgt=12",
         analysis,
-        f"write {data}" if vectors is None else f"wrdata {data} {' '.join(vectors)}",
+        *output,
         ".endc",
         ".end",
         "",
@@ -281,42 +332,74 @@ def run(deck, timeout):
     return seconds
 
 
+def ring_frequency(wave):
+    late = wave["time"] > 20e-9
+    return measure.frequency(wave["time"][late], wave["v(ck0)"][late], wave["vdd"] / 2)
+
+
 def oscillator_frequency(env, models, band, vtune, tag):
     deck, data = write_deck(env, f"ring_{tag}", "ring at one band and vtune",
                             oscillator_lines(env, models, band, vtune), f"tran {STEP} 40n 0 {STEP}",
                             ["v(ck0)"], models)
     run(deck, 600)
-    wave = read_wrdata(data)
-    late = wave["time"] > 20e-9
-    return measure.frequency(wave["time"][late], wave["v(ck0)"][late], env["vdd"] / 2)
+    return ring_frequency({**read_wrdata(data), "vdd": env["vdd"]})
+
+
+def oscillator_frequencies(env, models, band, vtunes, tag):
+    """The ring's frequency at several vtune in one ngspice process, so the models are
+    parsed once."""
+    analysis = []
+    files = []
+    for index, vtune in enumerate(vtunes):
+        data = env["folder"] / f"ring_{tag}{index}.txt"
+        data.unlink(missing_ok=True)
+        files.append(data)
+        analysis += [f"alter vtune dc = {vtune}", f"tran {STEP} 40n 0 {STEP}", f"wrdata {data} v(ck0)", "destroy all"]
+    deck, _ = write_deck(env, f"ring_{tag}", "ring at one band over vtune",
+                         oscillator_lines(env, models, band, vtunes[0]), "\n".join(analysis), ["v(ck0)"], models,
+                         data_command=False)
+    run(deck, 1200)
+    return [ring_frequency({**read_wrdata(data), "vdd": env["vdd"]}) for data in files]
 
 
 def preset_band(env, models):
-    """Binary search of the band at mid vtune, as calibration does: band 15 is the fastest."""
-    vmid = 0.875 * env["vdd"] / 1.8
+    """Binary search of the band at the preset vtune, as calibration does: band 15 is the
+    fastest. Returns the band and its frequency there."""
+    vmid = preset_voltage(env["vdd"])
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            measured[band] = oscillator_frequency(env, models, band, vmid, f"search{band}")
+        return measured[band]
+
     band = 8
     for step in (4, 2, 1):
-        band += step if oscillator_frequency(env, models, band, vmid, f"search{band}") < TARGET_HZ else -step
-    low = oscillator_frequency(env, models, band, vmid, f"search{band}")
-    other = band + 1 if low < TARGET_HZ else band - 1
-    if 0 <= other <= 15:
-        high = oscillator_frequency(env, models, other, vmid, f"search{other}")
-        if abs(high - TARGET_HZ) < abs(low - TARGET_HZ):
-            band = other
-    return band
+        band += step if frequency(band) < TARGET_HZ else -step
+    other = band + 1 if frequency(band) < TARGET_HZ else band - 1
+    if 0 <= other <= 15 and abs(frequency(other) - TARGET_HZ) < abs(frequency(band) - TARGET_HZ):
+        band = other
+    return band, frequency(band)
 
 
-def oscillator_gain(env, models, band):
-    """Fractional gain at mid vtune, and the slope and vtune at the target frequency."""
-    vmid = 0.875 * env["vdd"] / 1.8
-    delta = 0.05
-    below = oscillator_frequency(env, models, band, vmid - delta, "gain_low")
-    above = oscillator_frequency(env, models, band, vmid + delta, "gain_high")
-    slope = (above - below) / (2 * delta)
-    centre = (above + below) / 2
-    if slope <= 0:
-        raise BenchError(f"oscillator gain is not positive at band {band}: {below:.4g} to {above:.4g} Hz")
-    return slope / centre, slope, vmid + (TARGET_HZ - centre) / slope
+def ring_curve(env, models, band, at_preset):
+    """The ring's frequency at `band` over the control range, its fractional gain at the
+    preset vtune, and the vtune at which it runs at TARGET_HZ on that curve."""
+    vmid = preset_voltage(env["vdd"])
+    tunes = [*CURVE_POINTS[:2], vmid - GAIN_STEP, vmid + GAIN_STEP, *CURVE_POINTS[2:]]
+    frequencies = oscillator_frequencies(env, models, band, tunes, "curve")
+    points = sorted([*zip(tunes, frequencies), (vmid, at_preset)])
+    below, above = frequencies[2], frequencies[3]
+    slope = (above - below) / (2 * GAIN_STEP)
+    tunes, frequencies = (np.array(values) for values in zip(*points))
+    if slope <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"the ring's frequency at band {band} does not rise with vtune: "
+                         + ", ".join(f"{tune:.3f} V {frequency / 1e6:.2f} MHz" for tune, frequency in points))
+    if not frequencies[0] <= TARGET_HZ <= frequencies[-1]:
+        raise BenchError(f"band {band} runs {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz over "
+                         f"{tunes[0]:.2f} to {tunes[-1]:.2f} V, which misses {TARGET_HZ / 1e6:g} MHz")
+    lock = float(np.interp(TARGET_HZ, frequencies, tunes))
+    return [(float(tune), float(frequency)) for tune, frequency in points], slope / at_preset, slope, lock
 
 
 def pump_measurement(env, models, code):
@@ -453,17 +536,19 @@ def search_point(env, models, band, code, vtune, index, previous):
         "bound_ppm": abs(offset) + 2 * uncertainty,
         "first_feedback": float(following - time[taken]),
         "snapshot": snapshot(wave, taken),
+        "edge": feedback_edge(wave, vdd, index),
         "cpu": cpu,
     }
 
 
-def lock_search(env, models, band, code, guess, slope):
+def lock_search(env, models, band, code, guess, slope, first=None):
     """Newton search of the filter voltage at which the transistor ring, with every load it
     has in the loop, runs at TARGET_HZ within LOCK_TOLERANCE. The bound of a point is its
     offset plus twice the standard error of its period. Each step aims at the frequency
     that the ring will reach if it drifts on as it did over the last window, and takes its
     slope from the latest point at least 1 mV away, or from the gain measurement until
-    there is one, since a slow drift of the ring can swamp the change of a small step."""
+    there is one, since a slow drift of the ring can swamp the change of a small step.
+    `first`, a Future, gets the first point as soon as it is measured."""
     points = []
     voltage = guess
     previous = None
@@ -471,6 +556,8 @@ def lock_search(env, models, band, code, guess, slope):
         point = search_point(env, models, band, code, voltage, index, previous)
         points.append(point)
         previous = point["snapshot"]
+        if first is not None and index == 0:
+            first.set_result(point)
         print(f"lock search {index}: vctrl {voltage:.6f} V, {point['error_ppm']:+.1f} ppm "
               f"(+/- {point['uncertainty_ppm']:.1f}, {point['drift_ppm']:+.1f} over the window), "
               f"{point['cpu']:.0f} s", file=sys.stderr)
@@ -494,45 +581,83 @@ def lock_search(env, models, band, code, guess, slope):
     return best, points
 
 
-def feedback_edge(env, models, band, code, vctrl):
-    """Crossings of the divider's rising output edge, every block on transistors in the open
-    loop with the PFD as its load, as the settling run's oscillator is to copy them."""
-    wave, cpu = loop_run(env, models, band, code, filter_state(vctrl), 1.0, EDGE_TIME, "feedback_edge", ["v(fb)"],
-                         idle_pump=True)
+def feedback_edge(wave, vdd, index):
+    """Crossings of the divider's rising output edges in a search point's run, every block on
+    transistors in the open loop with the PFD as its load, as the settling run's oscillator
+    is to copy them."""
     try:
-        shape = measure.rising_edge_shape(wave["time"], wave["v(fb)"], env["vdd"], after=3e-9, edges=EDGE_COUNT)
+        shape = measure.rising_edge_shape(wave["time"], wave["v(fb)"], vdd, after=3e-9, edges=2)
     except ValueError as error:
-        raise BenchError(f"feedback edge: {error}") from None
-    return {"crossings": [float(offset) for offset in shape], "cpu": cpu}
+        raise BenchError(f"lock search point {index}, feedback edge: {error}") from None
+    return [float(offset) for offset in shape]
 
 
-def settling_run(env, models, band, code, vctrl, slope, delay, edge):
-    """Loop from the preset, oscillator and divider as the fitted phase integrator, with
-    the feedback edge of the transistor divider."""
+# the slow states that the static phase error run takes from the settling run, besides the filter
+STATE_PARTS = ("xtraclk.xpump.", "xtraclk.xbias.")
+STATE_NODES = {"xtraclk.vrep", "xtraclk.ibias_pump", "xtraclk.ibias_ring"}
+
+
+def state_nodes(names):
+    nodes = sorted(name[2:-1] for name in names if name.startswith("v(") and name.endswith(")")
+                   and "#" not in name and (name[2:-1] in STATE_NODES or name[2:-1].startswith(STATE_PARTS)))
+    if "xtraclk.vrep" not in nodes or not any(node.startswith("xtraclk.xpump.") for node in nodes):
+        raise BenchError("the settling run's deck has no pump nodes to carry into the static phase error run")
+    return nodes
+
+
+def settle_plan(values):
+    """Cycles of the settling run, fixed before it starts: the linear loop with the prelim's
+    pump current, R1, C1 and ring gain, started from the preset's frequency error with the
+    feedback PRESET_LATE late, until two ten-cycle means agree within SETTLE_DRIFT."""
+    offset = (values["preset_hz"] / TARGET_HZ - 1) / values["gain"]
+    errors = measure.linear_loop_errors(PRESET_LATE, SETTLE_MAX_CYCLES, PERIOD, values["current"],
+                                        values["resistance"], values["capacitance"], values["gain"],
+                                        SHUNT_CAPACITANCE, offset=offset)
+    try:
+        return measure.settling_cycles(errors, SETTLE_DRIFT)
+    except ValueError as error:
+        raise BenchError(f"settling plan: the linear loop from {offset * 1e3:.1f} mV off lock: {error}") from None
+
+
+def settling_run(env, models, band, code, values, edge, cycles):
+    """Loop from the preset: the filter at the ladder's mid tap, pump code N, the searched
+    band and the reference PRESET_LATE ahead of the feedback. The oscillator and divider
+    are one phase integrator that follows the ring's measured curve at that band, with the
+    feedback edge of the transistor divider, so it starts off frequency and acquires."""
     vdd = env["vdd"]
-    oscillator = (TARGET_HZ, slope, vctrl, edge["crossings"])
-    free, _ = loop_run(env, models, band, code, filter_state(vctrl), 1.0, 30e-9, "settle_free", ["v(fb)"], oscillator)
-    start = reference_start(first_feedback(free, vdd), FEEDBACK_LATE, delay)
-    vectors = ["v(ref)", "v(fb)", *(f"v({node})" for node in FILTER_NODES.values())]
-    wave, cpu = loop_run(env, models, band, code, filter_state(vctrl), start, SETTLE_TIME, "settle", vectors,
-                         oscillator)
+    vmid = preset_voltage(vdd)
+    oscillator = {"curve": values["curve"], "edge": edge}
+    free, _ = loop_run(env, models, band, code, filter_state(vmid), 1.0, 30e-9, "settle_free", None, oscillator)
+    nodes = state_nodes(free)
+    start = reference_start(first_feedback(free, vdd), PRESET_LATE, values["delay"])
+    stop = first_feedback(free, vdd) - PRESET_LATE + (cycles - 1) * PERIOD + 3e-9
+    vectors = ["v(ref)", "v(fb)", *(f"v({node})" for node in FILTER_NODES.values()), *(f"v({node})" for node in nodes)]
+    wave, cpu = loop_run(env, models, band, code, filter_state(vmid), start, stop, "settle", vectors, oscillator)
     reference, feedback, times, errors = edges_and_errors(wave, vdd)
     np.savetxt(env["folder"] / "settle_edges.txt", np.column_stack((times, errors)), header="reference_s error_s")
-    # filter voltages just ahead of the last comparison, relative to the fitted lock voltage
+    if len(errors) < cycles - 1:
+        raise BenchError(f"settling run: {len(errors)} comparisons in {cycles} cycles; the loop slipped cycles")
+    # state just ahead of the last comparison, the filter relative to the curve's lock voltage
     before = times[-1] - 0.5e-9
-    offsets = {name: float(np.interp(before, wave["time"], wave[f"v({node})"])) - vctrl
+    offsets = {name: float(np.interp(before, wave["time"], wave[f"v({node})"])) - values["lock_vtune"]
                for name, node in FILTER_NODES.items()}
+    state = {node: float(np.interp(before, wave["time"], wave[f"v({node})"])) for node in nodes}
+    locked_from = measure.lock_cycle(times, errors, feedback, PERIOD)
     return {
         "cpu": cpu,
         "edge": edge,
+        "cycles": cycles,
         "length": float(wave["time"][-1]),
+        "start_error_pct": 100 * (values["preset_hz"] / TARGET_HZ - 1),
         "first_error": float(errors[0]),
+        "lock_time": None if locked_from is None else float(times[locked_from] - times[0]),
         "locked": measure.is_locked(reference, feedback, PERIOD),
         "error": measure.static_phase_error(reference, feedback, PERIOD),
         "magnitude": measure.phase_error_magnitude(reference, feedback, PERIOD),
         "drift": measure.mean_drift(errors[-20:]),
         "final_error": float(np.mean(errors[-10:])),
         "offsets": offsets,
+        "state": state,
     }
 
 
@@ -566,51 +691,37 @@ def step_run(env, models, band, code, lock, delay):
     counts = [int(np.count_nonzero((clock > early) & (clock <= late))) for early, late in zip(counted, counted[1:])]
 
     steps = pump_directions(wave, times, errors)
-    late = errors >= SIGN_THRESHOLD
-    early = errors <= -SIGN_THRESHOLD
     return {
         "cpu": cpu,
         "errors": errors,
         "counts": counts,
         "count_ok": len(counts) >= STEP_CYCLES - 1 and all(count == RATIO for count in counts),
-        "up_ok": bool(late[0] and np.all(steps[late] > 0)),
-        "down_ok": bool(np.any(early) and np.all(steps[early] < 0)),
-        "early_edges": int(np.count_nonzero(early)),
         "first_step": float(steps[0]),
+        **loop_verdict.corrections(errors, steps),
     }
 
 
-def judge_step(step, model, linear):
-    """The step run passes on its count, its correction both ways, and an error inside the
-    envelope of the loop model's response, or of the linear loop's while there is no model."""
-    reference = model["errors"] if model["errors"] is not None else linear(step["errors"][0], STEP_CYCLES)
-    step["reference"] = "loop model" if model["errors"] is not None else "linear loop"
-    step["linear"] = linear(step["errors"][0], STEP_CYCLES)
-    step["enveloped"] = measure.within_envelope(step["errors"], reference, ENVELOPE_MARGIN)
-    step["passed"] = step["count_ok"] and step["up_ok"] and step["down_ok"] and step["enveloped"]
-    step["agreement"] = None if model["errors"] is None else measure.step_error_pct(model["errors"], step["errors"])
-
-
-
 def spe_run(env, models, band, code, lock, delay, settle, fitted):
-    """Every block on transistors from the settled filter voltages and phase offset, moved
-    from the fitted lock voltage to the searched one."""
+    """Every block on transistors from the settling run's filter, pump and bias state and
+    phase offset, the filter and replica node moved from the curve's lock voltage to the
+    searched one, and the ring, buffers and divider from the search's snapshot."""
     vdd = env["vdd"]
     shift = lock["vctrl"] - fitted
     state = {name: fitted + offset + shift for name, offset in settle["offsets"].items()}
+    carried = {**lock["snapshot"], **settle["state"]}
+    carried["xtraclk.vrep"] += shift
     start = reference_start(lock["first_feedback"], settle["final_error"], delay)
     stop = lock["first_feedback"] + SPE_CYCLES * PERIOD + 3e-9
     wave, cpu = loop_run(env, models, band, code, state, start, stop, "spe",
-                         ["v(ref)", "v(fb)", "v(xtraclk.vctrl)", "i(vdd)"], snapshot=lock["snapshot"])
+                         ["v(ref)", "v(fb)", "v(xtraclk.vctrl)", "i(vdd)"], snapshot=carried)
     reference, feedback, times, errors = edges_and_errors(wave, vdd)
     if len(errors) < SPE_CYCLES:
         raise BenchError(f"static phase error run: {len(errors)} comparisons, {SPE_CYCLES} needed")
     np.savetxt(env["folder"] / "spe_edges.txt", np.column_stack((times, errors)), header="reference_s error_s")
-    first = times[0]
-    judged_reference = reference[(reference >= first) & (reference <= times[SPE_CYCLES - 1])]
-    judged_feedback = feedback[feedback >= first - PERIOD / 2][:SPE_CYCLES + 1]
-    errors = errors[:SPE_CYCLES]
-    end = wave["time"][-1]
+    times, errors = times[:SPE_CYCLES], errors[:SPE_CYCLES]
+    judged_reference = reference[(reference >= times[0]) & (reference <= times[-1])]
+    judged_feedback = feedback[feedback >= times[0] - PERIOD / 2][:SPE_CYCLES + 1]
+    end = times[-1] + errors[-1] + 1e-9
     return {
         "cpu": cpu,
         "start_error": settle["final_error"],
@@ -625,17 +736,15 @@ def spe_run(env, models, band, code, lock, delay, settle, fitted):
 
 def model_response(env, band):
     """Phase errors of the loop model from the same start as the step run, fitted to the
-    cells at this corner in its own folder. Without the model's code the errors are None."""
-    if not all(importlib.util.find_spec(name) for name in ("traclk.model_loop", "traclk.block_fit")):
-        return {"errors": None, "reason": "the loop model's code is not in this tree", "wall": 0.0}
+    cells at this corner in its own folder, or None with the reason when the model fails."""
     from traclk import model_loop
     from traclk.block_fit import block_fit
 
     folder = env["folder"] / "model"
     folder.mkdir(exist_ok=True)
     began = time.monotonic()
-    # a failure of the model leaves step_error_pct unprinted, so that row fails, but must
-    # not void the transistor figures of the same bench
+    # a failure of the model fails the step run and lock, but must not void the transistor
+    # figures of the same bench
     try:
         fit, _, _ = block_fit({**env, "folder": folder})
         errors = model_loop.step_response(fit, folder, band, RATIO, offset=FEEDBACK_LATE, cycles=STEP_CYCLES)
@@ -662,14 +771,15 @@ def figure(name, value, digits=2):
 
 def prelim(env, models, pool):
     code = RATIO
-    band = preset_band(env, models)
-    gain_job = pool.submit(oscillator_gain, env, models, band)
+    band, at_preset = preset_band(env, models)
+    curve_job = pool.submit(ring_curve, env, models, band, at_preset)
     pump_job = pool.submit(pump_measurement, env, models, code)
-    gain, slope, vctrl = gain_job.result()
+    curve, gain, slope, lock = curve_job.result()
     current, resistance, capacitance = pump_job.result()
-    delay = receiver_delay(env, models, band, code, vctrl, (TARGET_HZ, slope, vctrl))
-    return {"band": band, "code": code, "gain": gain, "slope": slope, "vctrl": vctrl, "current": abs(current),
-            "resistance": resistance, "capacitance": capacitance, "delay": delay}
+    delay = receiver_delay(env, models, band, code, lock, {"curve": curve})
+    return {"band": band, "code": code, "curve": curve, "preset_hz": at_preset, "gain": gain, "slope": slope,
+            "lock_vtune": lock, "current": abs(current), "resistance": resistance, "capacitance": capacitance,
+            "delay": delay}
 
 
 def linear_model(values):
@@ -680,8 +790,13 @@ def linear_model(values):
 
 
 def print_prelim(values):
+    print(f"ratio = {RATIO}")
     print(f"preset_band = {values['band']}")
-    figure("preset_vctrl_v", values["vctrl"], 4)
+    figure("preset_vctrl_v", preset_voltage(values["vdd"]), 4)
+    figure("preset_error_pct", 100 * (values["preset_hz"] / TARGET_HZ - 1), 3)
+    figure("curve_lock_vtune_v", values["lock_vtune"], 4)
+    for tune, frequency in values["curve"]:
+        print(f"ring at {tune:.4f} V: {frequency / 1e6:.3f} MHz")
     figure("kvco_frac_per_v", values["gain"], 4)
     figure("pump_ua", values["current"] * 1e6, 3)
     figure("r1_kohm", values["resistance"] / 1e3, 3)
@@ -706,14 +821,19 @@ def print_search(lock, points):
 
 
 def print_settle(settle):
-    edge = dict(zip(measure.EDGE_LEVELS, settle["edge"]["crossings"]))
-    figure("feedback_edge_cpu_s", settle["edge"]["cpu"], 1)
+    edge = dict(zip(measure.EDGE_LEVELS, settle["edge"]))
     figure("feedback_rise_ps", (edge[0.9] - edge[0.1]) * 1e12, 1)
     for level, offset in edge.items():
         figure(f"feedback_{round(100 * level)}_ps", offset * 1e12, 1)
     figure("settle_cpu_s", settle["cpu"], 1)
+    print(f"settle_cycles = {settle['cycles']}")
     figure("settle_us", settle["length"] * 1e6, 2)
+    figure("settle_start_error_pct", settle["start_error_pct"], 3)
     figure("settle_first_error_ps", settle["first_error"] * 1e12, 1)
+    if settle["lock_time"] is None:
+        print("the settling run is not in lock at its last cycle")
+    else:
+        figure("settle_lock_us", settle["lock_time"] * 1e6, 3)
     print(f"settle_locked = {int(settle['locked'])}")
     figure("settle_phase_error_signed_ps", settle["error"] * 1e12)
     figure("settle_phase_error_ps", settle["magnitude"] * 1e12)
@@ -753,23 +873,45 @@ def print_spe(spe):
     figure("spe_drift_ps", spe["drift"] * 1e12)
 
 
+def judge_and_print_step(step, model, values):
+    loop_verdict.judge_step(step, model["errors"])
+    step["linear"] = linear_model(values)(step["errors"][0], STEP_CYCLES)
+    print_step(step, model)
+
+
+def report(lock, settle, step, spe):
+    result = loop_verdict.verdict(lock, settle, step, spe)
+    for reason in result["reasons"]:
+        print(f"not locked: {reason}")
+    print(f"locked = {result['locked']}")
+    figure("phase_error_ps", result["phase_error_ps"])
+    figure("power_mw", result["power_mw"], 3)
+
+
 def whole_bench(env, models):
     began = time.monotonic()
     with ThreadPoolExecutor(max_workers=3) as pool:
         values = prelim(env, models, pool)
         prelim_cpu = CPU["seconds"]
         band, code = values["band"], values["code"]
+        values["vdd"] = env["vdd"]
         print_prelim(values)
+        cycles = settle_plan(values)
         sys.stdout.flush()
 
-        # search then step run, settling run then static phase error run, and the model
-        search_job = pool.submit(lock_search, env, models, band, code, values["vctrl"], values["slope"])
+        # search then step run, settling run from the search's first point then static phase
+        # error run, and the model
+        first = Future()
+        search_job = pool.submit(lock_search, env, models, band, code, values["lock_vtune"], values["slope"], first)
 
-        def edge_then_settle():
-            edge = feedback_edge(env, models, band, code, values["vctrl"])
-            return settling_run(env, models, band, code, values["vctrl"], values["slope"], values["delay"], edge)
+        def settle_after_first_point():
+            try:
+                point = first.result()
+            except CancelledError:
+                raise BenchError("the lock search failed before its first point") from None
+            return settling_run(env, models, band, code, values, point["edge"], cycles)
 
-        settle_job = pool.submit(edge_then_settle)
+        settle_job = pool.submit(settle_after_first_point)
         model_job = pool.submit(model_response, env, band)
 
         def after_search():
@@ -777,18 +919,20 @@ def whole_bench(env, models):
             return step_run(env, models, band, code, lock, values["delay"])
 
         step_job = pool.submit(after_search)
+        try:
+            lock, points = search_job.result()
+        finally:
+            first.cancel()
         settle = settle_job.result()
-        lock, points = search_job.result()
-        spe_job = pool.submit(spe_run, env, models, band, code, lock, values["delay"], settle, values["vctrl"])
+        spe_job = pool.submit(spe_run, env, models, band, code, lock, values["delay"], settle, values["lock_vtune"])
         step = step_job.result()
         model = model_job.result()
         spe = spe_job.result()
 
-    judge_step(step, model, linear_model(values))
     figure("prelim_cpu_s", prelim_cpu, 1)
     print_search(lock, points)
     print_settle(settle)
-    print_step(step, model)
+    judge_and_print_step(step, model, values)
     print_spe(spe)
     report(lock, settle, step, spe)
     figure("wall_s", time.monotonic() - began, 0)
@@ -797,66 +941,53 @@ def whole_bench(env, models):
                         (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))), 0)
 
 
-def report(lock, settle, step, spe):
-    settled = abs(settle["drift"]) <= DRIFT_LIMIT
-    accepted = abs(spe["drift"]) <= DRIFT_LIMIT
-    if not settled:
-        print(f"the settling run still moves {settle['drift'] * 1e12:.2f} ps between its last two ten-cycle means, "
-              f"over the {DRIFT_LIMIT * 1e12:g} ps allowed, so it is not settled")
-    print(f"locked = {int(lock['found'] and settle['locked'] and settled and spe['locked'] and step['passed'])}")
-    if accepted:
-        figure("phase_error_ps", abs(spe["error"]) * 1e12)
-    else:
-        print(f"cycles 11 to 20 of the static phase error run differ from cycles 1 to 10 by "
-              f"{spe['drift'] * 1e12:.2f} ps, over the {DRIFT_LIMIT * 1e12:g} ps allowed, so the "
-              f"{abs(spe['error']) * 1e12:.2f} ps it reads is not accepted")
-        print("phase_error_ps = nan")
-    figure("power_mw", spe["power"] * 1e3, 3)
-
-
 def one_part(env, models, part):
     if part == "prelim":
         with ThreadPoolExecutor(max_workers=2) as pool:
             values = prelim(env, models, pool)
+        values["vdd"] = env["vdd"]
         save(env, "prelim", values)
         print_prelim(values)
         return
     values = load(env, "prelim")
     band, code = values["band"], values["code"]
     if part == "search":
-        lock, points = lock_search(env, models, band, code, values["vctrl"], values["slope"])
+        lock, points = lock_search(env, models, band, code, values["lock_vtune"], values["slope"])
         save(env, "search", {"lock": lock, "points": points})
         print_search(lock, points)
     elif part == "settle":
-        edge = feedback_edge(env, models, band, code, values["vctrl"])
-        settle = settling_run(env, models, band, code, values["vctrl"], values["slope"], values["delay"], edge)
+        lock = load(env, "search")["points"][0]
+        settle = settling_run(env, models, band, code, values, lock["edge"], settle_plan(values))
         save(env, "settle", settle)
         print_settle(settle)
     elif part == "step":
         lock = load(env, "search")["lock"]
         step = step_run(env, models, band, code, lock, values["delay"])
-        model = model_response(env, band)
-        judge_step(step, model, linear_model(values))
-        print_step(step, model)
+        judge_and_print_step(step, model_response(env, band), values)
     elif part == "spe":
         lock = load(env, "search")["lock"]
-        spe = spe_run(env, models, band, code, lock, values["delay"], load(env, "settle"), values["vctrl"])
+        spe = spe_run(env, models, band, code, lock, values["delay"], load(env, "settle"), values["lock_vtune"])
         print_spe(spe)
         figure("power_mw", spe["power"] * 1e3, 3)
 
 
 def whole_loop(env, models, slice_ns):
-    """The whole transistor loop from the preset for RUN_TIME, or a slice of it for its points per ns."""
+    """The whole transistor loop from the preset, as the settling run starts, for as long as
+    the settling run, or a slice of it for its points per ns."""
     vdd = env["vdd"]
     code = RATIO
-    band = preset_band(env, models)
-    gain, slope, vctrl = oscillator_gain(env, models, band)
-    delay = receiver_delay(env, models, band, code, vctrl, (TARGET_HZ, slope, vctrl))
-    free, _ = loop_run(env, models, band, code, filter_state(vctrl), 1.0, 60e-9, "free", ["v(fb)"])
+    vmid = preset_voltage(vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        values = prelim(env, models, pool)
+    values["vdd"] = vdd
+    band = values["band"]
+    print_prelim(values)
+    cycles = settle_plan(values)
+    free, _ = loop_run(env, models, band, code, filter_state(vmid), 1.0, 60e-9, "free", ["v(fb)"])
     first = first_feedback(free, vdd)
-    start = reference_start(first, FEEDBACK_LATE, delay)
-    stop = RUN_TIME if slice_ns is None else first + slice_ns * 1e-9
-    wave, cpu = loop_run(env, models, band, code, filter_state(vctrl), start, stop, "loop",
+    start = reference_start(first, PRESET_LATE, values["delay"])
+    stop = first - PRESET_LATE + ((cycles - 1) * PERIOD if slice_ns is None else slice_ns * 1e-9) + 3e-9
+    wave, cpu = loop_run(env, models, band, code, filter_state(vmid), start, stop, "loop",
                          ["v(ref)", "v(fb)", "v(xtraclk.vctrl)", "i(vdd)"])
     figure("loop_cpu_s", cpu, 1)
     if slice_ns is not None:
@@ -864,19 +995,23 @@ def whole_loop(env, models, slice_ns):
         return
     reference, feedback, times, errors = edges_and_errors(wave, vdd)
     np.savetxt(env["folder"] / "edges.txt", np.column_stack((times, errors)), header="reference_s error_s")
-    end = wave["time"][-1]
+    end = times[-1] + errors[-1] + 1e-9
+    locked_from = measure.lock_cycle(times, errors, feedback, PERIOD)
+    print(f"cycles = {len(errors)}")
     figure("first_error_ps", errors[0] * 1e12, 1)
+    if locked_from is not None:
+        figure("lock_us", float(times[locked_from] - times[0]) * 1e6, 3)
     print(f"locked = {int(measure.is_locked(reference, feedback, PERIOD))}")
-    figure("phase_error_ps", measure.phase_error_magnitude(reference, feedback, PERIOD) * 1e12)
-    figure("phase_error_signed_ps", measure.static_phase_error(reference, feedback, PERIOD) * 1e12)
+    figure("phase_error_signed_ps", float(np.mean(errors[-10:])) * 1e12)
     figure("drift_ps", measure.mean_drift(errors[-20:]) * 1e12)
-    figure("power_mw", -measure.average_power(wave["time"], wave["i(vdd)"], vdd, end - POWER_WINDOW, end) * 1e3, 3)
+    figure("power_mw", -measure.average_power(wave["time"], wave["i(vdd)"], vdd, end - 10 * PERIOD, end) * 1e3, 3)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--models", default="", help="blocks replaced by behavioural stand-ins, comma separated")
-    parser.add_argument("--full", action="store_true", help="run the whole transistor loop for 2 us")
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole transistor loop from the preset for as long as the settling run")
     parser.add_argument("--slice", type=float, default=None,
                         help="run only this many ns of the whole loop and print points per ns")
     parser.add_argument("--part", choices=PARTS,
@@ -887,6 +1022,7 @@ def main():
     if unknown:
         raise BenchError(f"no behavioural stand-in for {', '.join(sorted(unknown))}")
     env = environment()
+    configure(env["ratio"])
     if options.full or options.slice is not None:
         whole_loop(env, models, options.slice)
     elif options.part:

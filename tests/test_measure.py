@@ -327,3 +327,64 @@ def test_edge_shape_refuses_too_few_edges_and_bad_waves():
         measure.rising_edge_shape(time, value, 1.8)
     with pytest.raises(ValueError):
         measure.rising_edge_shape(time[:-1], value, 1.8)
+
+
+def test_linear_loop_from_a_fast_start():
+    # 10 mV high at 0.5 per volt runs the oscillator 0.5 % fast, so the feedback comes
+    # 100 ps earlier every 20 ns until the pump acts
+    errors = measure.linear_loop_errors(0.0, 3, 20e-9, 1e-12, 18e3, 20e-12, 0.5, 0.5e-12, offset=0.01)
+    assert errors[1] == pytest.approx(-100e-12, rel=1e-3)
+    assert errors[2] == pytest.approx(-200e-12, rel=1e-3)
+    slow = measure.linear_loop_errors(0.0, 2, 20e-9, 1e-12, 18e3, 20e-12, 0.5, 0.5e-12, offset=-0.02)
+    assert slow[1] == pytest.approx(200e-12, rel=1e-3)
+
+
+def test_settling_cycles_of_a_known_decay():
+    # halving every cycle from 40 ps at the sixth: the two ten-cycle means differ by 2.0 ps
+    # after 27 cycles and by 1.0 ps after 28
+    errors = 40e-12 * 0.5 ** np.arange(60) * 2 ** 5
+    errors[:5] = 500e-12
+    cycles = measure.settling_cycles(errors, 1e-12)
+    assert cycles == 28
+    assert abs(measure.mean_drift(errors[:cycles])) <= 1e-12
+    assert abs(measure.mean_drift(errors[:cycles - 1])) > 1e-12
+    assert measure.settling_cycles(errors, 5e-12) < cycles
+
+
+def test_settling_cycles_needs_every_later_cycle_settled():
+    errors = np.zeros(80)
+    errors[40] = 30e-12
+    assert measure.settling_cycles(errors, 1e-12) == 61
+    with pytest.raises(ValueError):
+        measure.settling_cycles(errors[:60], 1e-12)
+    with pytest.raises(ValueError):
+        measure.settling_cycles(np.concatenate((np.zeros(30), np.full(10, 20e-12))), 1e-12)
+
+
+def test_settling_cycles_waits_for_the_lock_window():
+    errors = np.zeros(60)
+    errors[10] = 150e-12
+    errors[11] = -150e-12
+    assert measure.settling_cycles(errors, 100e-12) == 32
+
+
+def test_lock_cycle_of_a_loop_that_pulls_in():
+    reference = edges_of(50e6, 30)
+    errors = np.where(np.arange(30) < 12, 300e-12, 20e-12)
+    errors[5] = -400e-12
+    feedback = reference + errors
+    # the step to 20 ps shortens the period that ends at edge 12 by 1.4 %
+    assert measure.lock_cycle(reference, errors, feedback, 20e-9) == 13
+    errors[-1] = 120e-12
+    assert measure.lock_cycle(reference, errors, reference + errors, 20e-9) is None
+
+
+def test_lock_cycle_waits_for_the_periods():
+    reference = edges_of(50e6, 30)
+    errors = np.full(30, 50e-12)
+    # a feedback period 0.2 % long at the eighth edge
+    errors[8:] += np.where(np.arange(22) == 0, 40e-12, 0.0)
+    feedback = reference + errors
+    assert measure.lock_cycle(reference, errors, feedback, 20e-9) == 10
+    with pytest.raises(ValueError):
+        measure.lock_cycle(reference[:3], errors, feedback, 20e-9)

@@ -217,13 +217,16 @@ def _expm(matrix):
     return result
 
 
-def linear_loop_errors(step, cycles, period, current, resistance, capacitance, gain, shunt, scale=1.0):
+def linear_loop_errors(step, cycles, period, current, resistance, capacitance, gain, shunt, scale=1.0,
+                       offset=0.0):
     """Phase errors of a linear charge-pump loop at its reference edges after a phase step.
 
     The pump drives `current` for as long as the error lasts at each reference edge into
     `shunt` in parallel with `resistance` and `capacitance` in series, and the oscillator's
     fractional frequency moves by `gain` per volt on the shunt node. `scale` multiplies the
-    loop gain. Errors are feedback minus reference times, so a late feedback is positive.
+    loop gain. The filter starts `offset` volts above its lock voltage, so an oscillator
+    that starts fast has a positive offset. Errors are feedback minus reference times, so a
+    late feedback is positive.
     """
     if min(period, current, resistance, capacitance, gain, shunt, scale) <= 0:
         raise ValueError("every loop value must be positive")
@@ -239,7 +242,7 @@ def linear_loop_errors(step, cycles, period, current, resistance, capacitance, g
         augmented[1, 3] = drive / shunt
         return (_expm(augmented * duration) @ np.append(state, 1.0))[:3]
 
-    state = np.array([0.0, 0.0, float(step)])
+    state = np.array([float(offset), float(offset), float(step)])
     errors = []
     for _ in range(cycles):
         error = state[2]
@@ -259,3 +262,40 @@ def within_envelope(errors, model, margin):
         raise ValueError(f"{len(errors)} errors against {len(model)} model errors")
     envelope = np.maximum.accumulate(np.abs(model[::-1]))[::-1][:len(errors)]
     return bool(np.all(np.abs(errors) <= envelope + margin))
+
+
+def settling_cycles(errors, drift_limit, window=10, lock_cycles=20, max_error=100e-12):
+    """Fewest cycles after which a run of `errors` can stop: from there on, at every later
+    cycle, the mean of the last `window` errors lies within `drift_limit` of the `window`
+    before, and the last `lock_cycles` errors are all within `max_error`. Raises when the
+    errors never get there."""
+    errors = np.asarray(errors, dtype=float)
+    need = max(2 * window, lock_cycles)
+    good = np.zeros(len(errors) + 1, dtype=bool)
+    for count in range(need, len(errors) + 1):
+        drift = np.mean(errors[count - window:count]) - np.mean(errors[count - 2 * window:count - window])
+        good[count] = abs(drift) <= drift_limit and np.all(np.abs(errors[count - lock_cycles:count]) <= max_error)
+    if not good[len(errors)]:
+        raise ValueError(f"the errors are not settled after {len(errors)} cycles")
+    failing = np.nonzero(~good[need:])[0]
+    return need if len(failing) == 0 else int(need + failing[-1] + 1)
+
+
+def lock_cycle(reference, errors, feedback, period, max_error=100e-12, max_period_error=1e-3):
+    """Index of the first paired reference edge from which every later error is within
+    `max_error` and every feedback period that ends after it within `max_period_error` of
+    `period`, or None when the last one already fails."""
+    reference = np.asarray(reference, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if len(reference) != len(errors) or len(errors) == 0 or len(feedback) < 2:
+        raise ValueError("lock time needs paired edges and a feedback period")
+    ends = feedback[1:]
+    slow = ends[np.abs(np.diff(feedback) / period - 1) > max_period_error]
+    good = np.abs(errors) <= max_error
+    if len(slow):
+        good &= reference + errors > slow[-1]
+    if not good[-1]:
+        return None
+    failing = np.nonzero(~good)[0]
+    return 0 if len(failing) == 0 else int(failing[-1] + 1)
