@@ -71,6 +71,7 @@ def environment():
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
     env["ratio"] = ratio_of(os.environ.get("SIGNOFF_N", ""))
+    env["step"] = step_of(os.environ.get("SIGNOFF_STEP_PS", ""))
     return env
 
 
@@ -87,10 +88,25 @@ def ratio_of(text):
     return int(value)
 
 
-def configure(ratio):
-    global RATIO, TARGET_HZ
+def step_of(text):
+    """Largest time step from signoff's step_ps parameter, for runs outside CI at a finer
+    step than the 20 ps that every run of the bench uses, never a coarser one."""
+    if not text:
+        return 20e-12
+    try:
+        value = float(text) * 1e-12
+    except ValueError:
+        raise BenchError(f"step_ps = {text!r} is not a number") from None
+    if not 0 < value <= 20e-12:
+        raise BenchError(f"step_ps = {text} is not above 0 and at most 20")
+    return value
+
+
+def configure(ratio, step):
+    global RATIO, TARGET_HZ, STEP
     RATIO = ratio
     TARGET_HZ = ratio * REFERENCE_HZ
+    STEP = step
 
 
 def preset_voltage(vdd):
@@ -791,6 +807,7 @@ def linear_model(values):
 
 def print_prelim(values):
     print(f"ratio = {RATIO}")
+    figure("step_ps", STEP * 1e12, 1)
     print(f"preset_band = {values['band']}")
     figure("preset_vctrl_v", preset_voltage(values["vdd"]), 4)
     figure("preset_error_pct", 100 * (values["preset_hz"] / TARGET_HZ - 1), 3)
@@ -1022,7 +1039,7 @@ def main():
     if unknown:
         raise BenchError(f"no behavioural stand-in for {', '.join(sorted(unknown))}")
     env = environment()
-    configure(env["ratio"])
+    configure(env["ratio"], env["step"])
     if options.full or options.slice is not None:
         whole_loop(env, models, options.slice)
     elif options.part:

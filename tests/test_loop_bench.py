@@ -1,0 +1,90 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+CURVE = [(0.45, 590e6), (0.65, 683e6), (0.825, 759e6), (0.875, 779e6), (0.925, 798e6), (1.10, 858e6),
+         (1.30, 913e6)]
+
+
+def test_ratio_from_the_n_parameter():
+    assert bench.ratio_of("") == 16
+    assert bench.ratio_of("13.0") == 13
+    assert bench.ratio_of("12") == 12
+    for text in ("11", "17", "13.5", "thirteen"):
+        with pytest.raises(bench.BenchError):
+            bench.ratio_of(text)
+
+
+def test_step_is_never_coarser_than_20_ps():
+    assert bench.step_of("") == pytest.approx(20e-12)
+    assert bench.step_of("5") == pytest.approx(5e-12)
+    for text in ("25", "0", "-5", "fine"):
+        with pytest.raises(bench.BenchError):
+            bench.step_of(text)
+
+
+def table(text):
+    values = dict(field.split("=") for field in text.split())
+    return ([float(values[f"tune{index}"]) for index in range(bench.CURVE_SIZE)],
+            [float(values[f"freq{index}"]) for index in range(bench.CURVE_SIZE)])
+
+
+def test_oscillator_table_holds_the_curve_and_its_end_segments():
+    tunes, frequencies = table(bench.oscillator_parameters({"curve": CURVE, "edge": None}))
+    assert tunes[1:-1] == pytest.approx([tune for tune, _ in CURVE])
+    assert frequencies[1:-1] == pytest.approx([frequency for _, frequency in CURVE], rel=1e-8)
+    assert tunes[0] == 0 and tunes[-1] == 2
+    # the end segments carried on: 465 MHz per volt below, 275 MHz per volt above
+    assert frequencies[0] == pytest.approx(590e6 - 0.45 * 465e6, rel=1e-6)
+    assert frequencies[-1] == pytest.approx(913e6 + 0.70 * 275e6, rel=1e-6)
+
+
+def test_oscillator_table_refuses_a_bad_curve():
+    for curve in (CURVE[:-1], CURVE[::-1], [(0.0, 1e8), *CURVE[1:]], [*CURVE[:-1], (1.3, -1.0)]):
+        with pytest.raises(bench.BenchError):
+            bench.oscillator_parameters({"curve": curve, "edge": None})
+
+
+def test_oscillator_edge_crossings_in_order():
+    text = bench.oscillator_parameters({"curve": CURVE, "edge": [-22e-12, -10e-12, 11e-12, 28e-12]})
+    assert "rise10=-2.2e-11 rise30=-1e-11 rise70=1.1e-11 rise90=2.8e-11" in text
+
+
+def prelim_values(preset_hz, gain=0.5):
+    return {"preset_hz": preset_hz, "gain": gain, "current": 26.6e-6, "resistance": 17.8e3,
+            "capacitance": 18.5e-12}
+
+
+def test_settling_plan_grows_with_the_start_error():
+    near = bench.settle_plan(prelim_values(bench.TARGET_HZ))
+    far = bench.settle_plan(prelim_values(bench.TARGET_HZ * 0.97))
+    assert 40 < near < far < bench.SETTLE_MAX_CYCLES
+    errors = bench.measure.linear_loop_errors(bench.PRESET_LATE, far, bench.PERIOD, 26.6e-6, 17.8e3, 18.5e-12,
+                                              0.5, bench.SHUNT_CAPACITANCE, offset=-0.03 / 0.5)
+    assert abs(bench.measure.mean_drift(errors)) <= bench.SETTLE_DRIFT
+
+
+def test_settling_plan_fails_for_a_loop_that_never_settles():
+    with pytest.raises(bench.BenchError):
+        bench.settle_plan({**prelim_values(bench.TARGET_HZ), "current": 1e-9})
+
+
+def test_state_nodes_take_the_pump_and_bias():
+    names = ["time", "v(ref)", "v(xtraclk.vrep)", "v(xtraclk.xpump.ncas)", "v(xtraclk.xpump.xm1#body)",
+             "v(xtraclk.xbias.gate)", "v(xtraclk.xring.vbp)", "i(vdd)"]
+    assert bench.state_nodes(names) == ["xtraclk.vrep", "xtraclk.xbias.gate", "xtraclk.xpump.ncas"]
+    with pytest.raises(bench.BenchError):
+        bench.state_nodes(["time", "v(ref)", "v(xtraclk.xbias.gate)"])
