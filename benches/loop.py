@@ -418,6 +418,13 @@ def ring_curve(env, models, band, at_preset):
     return [(float(tune), float(frequency)) for tune, frequency in points], slope / at_preset, slope, lock
 
 
+def curve_gain(curve, vtune):
+    """Fractional gain of the curve's segment that holds `vtune`, at TARGET_HZ."""
+    tunes, frequencies = (np.array(values) for values in zip(*curve))
+    index = int(np.clip(np.searchsorted(tunes, vtune), 1, len(tunes) - 1))
+    return float((frequencies[index] - frequencies[index - 1]) / (tunes[index] - tunes[index - 1]) / TARGET_HZ)
+
+
 def pump_measurement(env, models, code):
     """Pump current into mid vctrl, and R1 and C1 from the step that current makes on the filter."""
     vdd = env["vdd"]
@@ -623,11 +630,14 @@ def state_nodes(names):
 
 def settle_plan(values):
     """Cycles of the settling run, fixed before it starts: the linear loop with the prelim's
-    pump current, R1, C1 and ring gain, started from the preset's frequency error with the
-    feedback PRESET_LATE late, until two ten-cycle means agree within SETTLE_DRIFT."""
-    offset = (values["preset_hz"] / TARGET_HZ - 1) / values["gain"]
-    errors = measure.linear_loop_errors(PRESET_LATE, SETTLE_MAX_CYCLES, PERIOD, values["current"],
-                                        values["resistance"], values["capacitance"], values["gain"],
+    pump current through the PFD, R1, C1 and the ring's gain at its lock voltage, started
+    from the preset's frequency error with the feedback PRESET_LATE late, until two
+    ten-cycle means agree within SETTLE_DRIFT. With the pump's dc current and the gain at
+    the preset, the plan left the settling run at ss 7 ps from settled."""
+    gain = values["lock_gain"]
+    offset = (values["preset_hz"] / TARGET_HZ - 1) / gain
+    errors = measure.linear_loop_errors(PRESET_LATE, SETTLE_MAX_CYCLES, PERIOD, values["pfd_current"],
+                                        values["resistance"], values["capacitance"], gain,
                                         SHUNT_CAPACITANCE, offset=offset)
     try:
         return measure.settling_cycles(errors, SETTLE_DRIFT)
@@ -785,8 +795,24 @@ def figure(name, value, digits=2):
     print(f"{name} = {value:.{digits}f}")
 
 
+def pfd_current(env, models):
+    """The pump's current through the PFD at code N: the charge per second of offset that
+    the model's fit measures at code 16, scaled to N."""
+    from traclk import block_fit
+
+    folder = env["folder"] / "pump_gain"
+    folder.mkdir(exist_ok=True)
+    if models & {"pfd", "charge_pump", "bias"}:
+        raise BenchError("the pump's gain through the PFD needs the pfd, pump and bias on transistors")
+    try:
+        return block_fit.pump_gain({**env, "folder": folder}) * RATIO / block_fit.PUMP_CODES[-1]
+    except block_fit.BlockFitError as error:
+        raise BenchError(str(error)) from None
+
+
 def prelim(env, models, pool):
     code = RATIO
+    gain_job = pool.submit(pfd_current, env, models)
     band, at_preset = preset_band(env, models)
     curve_job = pool.submit(ring_curve, env, models, band, at_preset)
     pump_job = pool.submit(pump_measurement, env, models, code)
@@ -794,8 +820,8 @@ def prelim(env, models, pool):
     current, resistance, capacitance = pump_job.result()
     delay = receiver_delay(env, models, band, code, lock, {"curve": curve})
     return {"band": band, "code": code, "curve": curve, "preset_hz": at_preset, "gain": gain, "slope": slope,
-            "lock_vtune": lock, "current": abs(current), "resistance": resistance, "capacitance": capacitance,
-            "delay": delay}
+            "lock_vtune": lock, "lock_gain": curve_gain(curve, lock), "current": abs(current),
+            "pfd_current": gain_job.result(), "resistance": resistance, "capacitance": capacitance, "delay": delay}
 
 
 def linear_model(values):
@@ -815,7 +841,9 @@ def print_prelim(values):
     for tune, frequency in values["curve"]:
         print(f"ring at {tune:.4f} V: {frequency / 1e6:.3f} MHz")
     figure("kvco_frac_per_v", values["gain"], 4)
+    figure("lock_kvco_frac_per_v", values["lock_gain"], 4)
     figure("pump_ua", values["current"] * 1e6, 3)
+    figure("pump_pfd_ua", values["pfd_current"] * 1e6, 3)
     figure("r1_kohm", values["resistance"] / 1e3, 3)
     figure("c1_pf", values["capacitance"] * 1e12, 3)
     figure("loop_product", values["current"] / values["code"] * values["resistance"] * values["gain"], 5)

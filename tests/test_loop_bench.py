@@ -64,7 +64,7 @@ def test_oscillator_edge_crossings_in_order():
 
 
 def prelim_values(preset_hz, gain=0.5):
-    return {"preset_hz": preset_hz, "gain": gain, "current": 26.6e-6, "resistance": 17.8e3,
+    return {"preset_hz": preset_hz, "lock_gain": gain, "pfd_current": 26.6e-6, "resistance": 17.8e3,
             "capacitance": 18.5e-12}
 
 
@@ -79,7 +79,7 @@ def test_settling_plan_grows_with_the_start_error():
 
 def test_settling_plan_fails_for_a_loop_that_never_settles():
     with pytest.raises(bench.BenchError):
-        bench.settle_plan({**prelim_values(bench.TARGET_HZ), "current": 1e-9})
+        bench.settle_plan({**prelim_values(bench.TARGET_HZ), "pfd_current": 1e-9})
 
 
 def test_state_nodes_take_the_pump_and_bias():
@@ -88,3 +88,9 @@ def test_state_nodes_take_the_pump_and_bias():
     assert bench.state_nodes(names) == ["xtraclk.vrep", "xtraclk.xbias.gate", "xtraclk.xpump.ncas"]
     with pytest.raises(bench.BenchError):
         bench.state_nodes(["time", "v(ref)", "v(xtraclk.xbias.gate)"])
+
+
+def test_curve_gain_is_the_segment_at_the_voltage():
+    assert bench.curve_gain(CURVE, 0.9) == pytest.approx(19e6 / 0.05 / bench.TARGET_HZ)
+    assert bench.curve_gain(CURVE, 1.2) == pytest.approx(55e6 / 0.2 / bench.TARGET_HZ)
+    assert bench.curve_gain(CURVE, 0.5) == pytest.approx(93e6 / 0.2 / bench.TARGET_HZ)
