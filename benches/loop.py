@@ -615,9 +615,11 @@ def feedback_edge(wave, vdd, index):
     return [float(offset) for offset in shape]
 
 
-# the slow states that the static phase error run takes from the settling run, besides the filter
-STATE_PARTS = ("xtraclk.xpump.", "xtraclk.xbias.")
-STATE_NODES = {"xtraclk.vrep", "xtraclk.ibias_pump", "xtraclk.ibias_ring"}
+# the slow states that the static phase error run takes from the settling run, besides the
+# filter. The bias comes from the search's snapshot instead, since the settling run's stand-in
+# oscillator leaves the ring's bias line unloaded, at the rail
+STATE_PARTS = ("xtraclk.xpump.",)
+STATE_NODES = {"xtraclk.vrep", "xtraclk.ibias_pump"}
 
 
 def state_nodes(names):
@@ -728,9 +730,9 @@ def step_run(env, models, band, code, lock, delay):
 
 
 def spe_run(env, models, band, code, lock, delay, settle, fitted):
-    """Every block on transistors from the settling run's filter, pump and bias state and
-    phase offset, the filter and replica node moved from the curve's lock voltage to the
-    searched one, and the ring, buffers and divider from the search's snapshot."""
+    """Every block on transistors from the settling run's filter and pump state and phase
+    offset, the filter and replica node moved from the curve's lock voltage to the searched
+    one, and the ring, buffers, divider and bias from the search's snapshot."""
     vdd = env["vdd"]
     shift = lock["vctrl"] - fitted
     state = {name: fitted + offset + shift for name, offset in settle["offsets"].items()}

@@ -82,10 +82,11 @@ def test_settling_plan_fails_for_a_loop_that_never_settles():
         bench.settle_plan({**prelim_values(bench.TARGET_HZ), "pfd_current": 1e-9})
 
 
-def test_state_nodes_take_the_pump_and_bias():
+def test_state_nodes_take_the_pump_and_not_the_ring_bias():
     names = ["time", "v(ref)", "v(xtraclk.vrep)", "v(xtraclk.xpump.ncas)", "v(xtraclk.xpump.xm1#body)",
-             "v(xtraclk.xbias.gate)", "v(xtraclk.xring.vbp)", "i(vdd)"]
-    assert bench.state_nodes(names) == ["xtraclk.vrep", "xtraclk.xbias.gate", "xtraclk.xpump.ncas"]
+             "v(xtraclk.xbias.gate)", "v(xtraclk.ibias_ring)", "v(xtraclk.ibias_pump)", "v(xtraclk.xring.vbp)",
+             "i(vdd)"]
+    assert bench.state_nodes(names) == ["xtraclk.ibias_pump", "xtraclk.vrep", "xtraclk.xpump.ncas"]
     with pytest.raises(bench.BenchError):
         bench.state_nodes(["time", "v(ref)", "v(xtraclk.xbias.gate)"])
 
