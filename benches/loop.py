@@ -170,6 +170,7 @@ def top_level(models, oscillator=None, idle_pump=False):
         if oscillator and name == "ring_vco":
             lines.append(f"xoscillator vtune ring_en fb vdd vss oscillator_divider_model ratio={RATIO}"
                          + oscillator_parameters(oscillator))
+            lines += ring_bias_load()
             continue
         if idle_pump and name == "pfd":
             fields[3:7] = ["pfd_up", "pfd_upb", "pfd_dn", "pfd_dnb"]
@@ -179,6 +180,23 @@ def top_level(models, oscillator=None, idle_pump=False):
             fields[-1] += "_model"
         lines.append(" ".join(fields) if name else line)
     return "\n".join(lines)
+
+
+# the ring's dc load on its bias line, copied beside the stand-in oscillator so that the bias
+# settles as it does with the ring and the static phase error run can start from its state
+RING_BIAS_LOAD = ("xibiasdiode", "xibiasres")
+RING_BIAS_NODES = {"ibias": "ibias_ring", "ibiassource": "ring_bias_source"}
+
+
+def ring_bias_load():
+    lines = []
+    for line in (ROOT / "spice/ring_vco.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in RING_BIAS_LOAD:
+            lines.append(" ".join([f"{fields[0]}_copy", *(RING_BIAS_NODES.get(field, field) for field in fields[1:])]))
+    if len(lines) != len(RING_BIAS_LOAD):
+        raise BenchError(f"spice/ring_vco.spice has not exactly one each of {', '.join(RING_BIAS_LOAD)}")
+    return lines
 
 
 CURVE_SIZE = 9
@@ -615,11 +633,9 @@ def feedback_edge(wave, vdd, index):
     return [float(offset) for offset in shape]
 
 
-# the slow states that the static phase error run takes from the settling run, besides the
-# filter. The bias comes from the search's snapshot instead, since the settling run's stand-in
-# oscillator leaves the ring's bias line unloaded, at the rail
-STATE_PARTS = ("xtraclk.xpump.",)
-STATE_NODES = {"xtraclk.vrep", "xtraclk.ibias_pump"}
+# the slow states that the static phase error run takes from the settling run, besides the filter
+STATE_PARTS = ("xtraclk.xpump.", "xtraclk.xbias.")
+STATE_NODES = {"xtraclk.vrep", "xtraclk.ibias_pump", "xtraclk.ibias_ring"}
 
 
 def state_nodes(names):
@@ -730,9 +746,9 @@ def step_run(env, models, band, code, lock, delay):
 
 
 def spe_run(env, models, band, code, lock, delay, settle, fitted):
-    """Every block on transistors from the settling run's filter and pump state and phase
-    offset, the filter and replica node moved from the curve's lock voltage to the searched
-    one, and the ring, buffers, divider and bias from the search's snapshot."""
+    """Every block on transistors from the settling run's filter, pump and bias state and
+    phase offset, the filter and replica node moved from the curve's lock voltage to the
+    searched one, and the ring, buffers and divider from the search's snapshot."""
     vdd = env["vdd"]
     shift = lock["vctrl"] - fitted
     state = {name: fitted + offset + shift for name, offset in settle["offsets"].items()}

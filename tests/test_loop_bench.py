@@ -82,11 +82,11 @@ def test_settling_plan_fails_for_a_loop_that_never_settles():
         bench.settle_plan({**prelim_values(bench.TARGET_HZ), "pfd_current": 1e-9})
 
 
-def test_state_nodes_take_the_pump_and_not_the_ring_bias():
+def test_state_nodes_take_the_pump_and_bias():
     names = ["time", "v(ref)", "v(xtraclk.vrep)", "v(xtraclk.xpump.ncas)", "v(xtraclk.xpump.xm1#body)",
-             "v(xtraclk.xbias.gate)", "v(xtraclk.ibias_ring)", "v(xtraclk.ibias_pump)", "v(xtraclk.xring.vbp)",
-             "i(vdd)"]
-    assert bench.state_nodes(names) == ["xtraclk.ibias_pump", "xtraclk.vrep", "xtraclk.xpump.ncas"]
+             "v(xtraclk.xbias.gate)", "v(xtraclk.ibias_ring)", "v(xtraclk.xring.vbp)", "i(vdd)"]
+    assert bench.state_nodes(names) == ["xtraclk.ibias_ring", "xtraclk.vrep", "xtraclk.xbias.gate",
+                                        "xtraclk.xpump.ncas"]
     with pytest.raises(bench.BenchError):
         bench.state_nodes(["time", "v(ref)", "v(xtraclk.xbias.gate)"])
 
@@ -95,3 +95,12 @@ def test_curve_gain_is_the_segment_at_the_voltage():
     assert bench.curve_gain(CURVE, 0.9) == pytest.approx(19e6 / 0.05 / bench.TARGET_HZ)
     assert bench.curve_gain(CURVE, 1.2) == pytest.approx(55e6 / 0.2 / bench.TARGET_HZ)
     assert bench.curve_gain(CURVE, 0.5) == pytest.approx(93e6 / 0.2 / bench.TARGET_HZ)
+
+
+def test_stand_in_carries_the_ring_bias_load():
+    lines = bench.ring_bias_load()
+    assert len(lines) == 2
+    assert lines[0].startswith("xibiasdiode_copy ibias_ring ibias_ring ring_bias_source vss ")
+    assert lines[1].startswith("xibiasres_copy ring_bias_source vss vss sky130_fd_pr__res_high_po")
+    text = bench.top_level(set(), {"curve": CURVE, "edge": None})
+    assert "xibiasdiode_copy ibias_ring" in text and "ring_vco" not in text.split("xoscillator")[1]
