@@ -33,7 +33,10 @@ LEAD_IN = PERIOD * LEAD_IN_DEGREES / 360
 SHUNT_CAPACITANCE = 0.5e-12
 CONTROL_RANGE = (0.45, 1.30)
 CURVE_POINTS = (0.45, 0.65, 1.10, 1.30)
+CURVE_SPACING = 0.01
 GAIN_STEP = 0.05
+NOMINAL_GAIN = 0.45
+LOCK_SPAN = 0.025
 SETTLE_DRIFT = 1e-12
 SETTLE_MAX_CYCLES = 300
 BLOCKS = ("receiver", "pfd", "charge_pump", "ring_vco", "phase_buffers", "divider", "bias", "window_comparator")
@@ -135,14 +138,25 @@ def cell(name, models):
     return f"{name}_model" if name in models else name
 
 
+# one edge in flight, as the latched states of the ring can't hold it
+RING_EDGE = {0: 1, 5: 0, 2: 1, 7: 0, 4: 0, 1: 1, 6: 0, 3: 1}
+
+
 def oscillator_lines(env, models, band, vtune):
-    """Ring, buffers and bias with the phase loads and the divider input, vtune from a source."""
+    """Ring, buffers and bias with the phase loads and the divider input, vtune from a
+    source. The transistor ring runs from the first time point with one edge in flight,
+    as in the loop runs: started by an enable pulse it still read 900 ppm slow at ss
+    20 ns later, and settled 17 ppm away from the loop's own ring."""
     vdd = env["vdd"]
     ring = cell("ring_vco", models)
+    if "ring_vco" in models:
+        start = [f"ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
+    else:
+        start = [f"ven en 0 {vdd}", ".ic " + " ".join(f"v(r{node})={level * vdd}" for node, level in RING_EDGE.items())]
     return [
         f"vdd vdd 0 {vdd}",
         f"vbias_en bias_en 0 {vdd}",
-        f"ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})",
+        *start,
         f"vtune vtune 0 {vtune}",
         *levels("band", band, 4, vdd),
         f"xbias bias_en ibias_pump ibias_ring vdd 0 {cell('bias', models)}",
@@ -199,24 +213,26 @@ def ring_bias_load():
     return lines
 
 
-CURVE_SIZE = 9
+CURVE_SIZE = 11
 CURVE_ENDS = (0.0, 2.0)
 
 
 def oscillator_parameters(oscillator):
     """Parameters of oscillator_divider_model: the measured curve, carried on along its end
-    segments to 0 and 2 V so that the table covers every vtune, and the feedback edge's
-    crossings."""
+    segments to 0 V and to 2 V and beyond, until the table's CURVE_SIZE points are filled,
+    so that it covers every vtune, and the feedback edge's crossings."""
     tunes, frequencies = (np.array(values, dtype=float) for values in zip(*oscillator["curve"]))
-    if len(tunes) != CURVE_SIZE - 2 or np.any(np.diff(tunes) <= 0) or tunes[0] <= CURVE_ENDS[0] \
+    if not 2 <= len(tunes) <= CURVE_SIZE - 2 or np.any(np.diff(tunes) <= 0) or tunes[0] <= CURVE_ENDS[0] \
             or tunes[-1] >= CURVE_ENDS[1] or np.any(frequencies <= 0):
-        raise BenchError(f"the oscillator curve needs {CURVE_SIZE - 2} points of rising vtune inside "
+        raise BenchError(f"the oscillator curve needs 2 to {CURVE_SIZE - 2} points of rising vtune inside "
                          f"{CURVE_ENDS[0]} to {CURVE_ENDS[1]} V")
     low = frequencies[0] + (CURVE_ENDS[0] - tunes[0]) * (frequencies[1] - frequencies[0]) / (tunes[1] - tunes[0])
-    high = frequencies[-1] + (CURVE_ENDS[1] - tunes[-1]) * (frequencies[-1] - frequencies[-2]) / (tunes[-1] - tunes[-2])
+    slope = (frequencies[-1] - frequencies[-2]) / (tunes[-1] - tunes[-2])
+    above = CURVE_ENDS[1] + np.arange(CURVE_SIZE - 1 - len(tunes))
     # a floor keeps the phase moving forward, as the ring's own floor current does
-    tunes = np.concatenate(([CURVE_ENDS[0]], tunes, [CURVE_ENDS[1]]))
-    frequencies = np.concatenate(([max(low, 0.1 * frequencies[0])], frequencies, [high]))
+    tunes = np.concatenate(([CURVE_ENDS[0]], tunes, above))
+    frequencies = np.concatenate(([max(low, 0.1 * frequencies[0])], frequencies,
+                                  frequencies[-1] + (above - tunes[-len(above) - 1]) * slope))
     points = "".join(f" tune{index}={tune:.6g} freq{index}={frequency:.9g}"
                      for index, (tune, frequency) in enumerate(zip(tunes, frequencies)))
     crossings = "".join(f" rise{round(100 * level)}={offset:.6g}"
@@ -233,9 +249,8 @@ def ring_start(vdd, behavioural, snapshot):
         return [f"ven ring_en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
     if snapshot:
         return [f"ven ring_en 0 {vdd}", *initial_conditions(snapshot)]
-    levels_by_node = {0: vdd, 5: 0, 2: vdd, 7: 0, 4: 0, 1: vdd, 6: 0, 3: vdd}
     return [f"ven ring_en 0 {vdd}",
-            ".ic " + " ".join(f"v(xtraclk.r{node})={level}" for node, level in levels_by_node.items())]
+            ".ic " + " ".join(f"v(xtraclk.r{node})={level * vdd}" for node, level in RING_EDGE.items())]
 
 
 def initial_conditions(voltages, per_line=6):
@@ -416,14 +431,28 @@ def preset_band(env, models):
     return band, frequency(band)
 
 
+def curve_tunes(vmid, at_preset):
+    """The curve's vtune points besides the preset: the ends of the control range, the
+    gain points beside the preset, and two points astride the lock voltage expected from
+    a nominal gain, since linear interpolation across the wide gaps read the ring 0.2 %
+    slow at ss. A point within CURVE_SPACING of an earlier one is left out."""
+    expected = vmid + (TARGET_HZ / at_preset - 1) / NOMINAL_GAIN
+    expected = min(max(expected, CONTROL_RANGE[0] + LOCK_SPAN), CONTROL_RANGE[1] - LOCK_SPAN)
+    tunes = [vmid]
+    for tune in (vmid - GAIN_STEP, vmid + GAIN_STEP, expected - LOCK_SPAN, expected + LOCK_SPAN, *CURVE_POINTS):
+        if all(abs(tune - other) >= CURVE_SPACING for other in tunes):
+            tunes.append(tune)
+    return tunes[1:]
+
+
 def ring_curve(env, models, band, at_preset):
     """The ring's frequency at `band` over the control range, its fractional gain at the
     preset vtune, and the vtune at which it runs at TARGET_HZ on that curve."""
     vmid = preset_voltage(env["vdd"])
-    tunes = [*CURVE_POINTS[:2], vmid - GAIN_STEP, vmid + GAIN_STEP, *CURVE_POINTS[2:]]
+    tunes = curve_tunes(vmid, at_preset)
     frequencies = oscillator_frequencies(env, models, band, tunes, "curve")
     points = sorted([*zip(tunes, frequencies), (vmid, at_preset)])
-    below, above = frequencies[2], frequencies[3]
+    below, above = frequencies[0], frequencies[1]
     slope = (above - below) / (2 * GAIN_STEP)
     tunes, frequencies = (np.array(values) for values in zip(*points))
     if slope <= 0 or np.any(np.diff(frequencies) <= 0):

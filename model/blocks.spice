@@ -81,13 +81,15 @@ rhi hi vss 1meg
 .ends window_comparator_model
 
 * oscillator and divider as one phase integrator in divided cycles, for the settling run.
-* The ring's frequency is piecewise linear in vtune through nine measured points. The feedback
-* edge is piecewise linear through its crossings of 10, 30, 70 and 90 % of the supply, given
-* in seconds from the 50 % crossing, so the pfd sees the divider's own edge.
+* The ring's frequency is piecewise linear in vtune through eleven points of its measured
+* curve. The feedback edge is piecewise linear through its crossings of 10, 30, 70 and 90 %
+* of the supply, given in seconds from the 50 % crossing, so the pfd sees the divider's own
+* edge.
 .subckt oscillator_divider_model vtune en fb vdd vss ratio = 16
 + tune0 = 0 tune1 = 0.45 tune2 = 0.65 tune3 = 0.825 tune4 = 0.875 tune5 = 0.925 tune6 = 1.1 tune7 = 1.3 tune8 = 2
++ tune9 = 3 tune10 = 4
 + freq0 = 400e6 freq1 = 640e6 freq2 = 730e6 freq3 = 780e6 freq4 = 800e6 freq5 = 820e6 freq6 = 880e6 freq7 = 960e6
-+ freq8 = 1.28e9 rise10 = -30p rise30 = -10p rise70 = 10p rise90 = 30p
++ freq8 = 1.28e9 freq9 = 1.68e9 freq10 = 2.08e9 rise10 = -30p rise30 = -10p rise70 = 10p rise90 = 30p
 * the edge's crossings in feedback cycles at the 50 MHz of lock
 .param rate = 50e6
 .param rise0 = {1.5 * rise10 - 0.5 * rise30}
@@ -106,7 +108,7 @@ rhi hi vss 1meg
 .param b0 = {0.95 - rise0 * rate}
 bphase vss phase i = v(en, vss) / v(vdd, vss) / ratio * pwl(v(vtune, vss), {tune0}, {freq0}, {tune1}, {freq1},
 + {tune2}, {freq2}, {tune3}, {freq3}, {tune4}, {freq4}, {tune5}, {freq5}, {tune6}, {freq6}, {tune7}, {freq7},
-+ {tune8}, {freq8})
++ {tune8}, {freq8}, {tune9}, {freq9}, {tune10}, {freq10})
 cphase phase vss 1
 bfb fb vss v = v(vdd, vss) * pwl(v(phase) - floor(v(phase)), 0, 0, {a0}, 0, {a10}, 0.1, {a30}, 0.3, 0.45, 0.5,
 + {a70}, 0.7, {a90}, 0.9, {a100}, 1, {b100}, 1, {b90}, 0.9, {b70}, 0.7, 0.95, 0.5, {b30}, 0.3, {b10}, 0.1, {b0}, 0, 1, 0)

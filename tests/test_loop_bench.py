@@ -44,16 +44,19 @@ def table(text):
 
 def test_oscillator_table_holds_the_curve_and_its_end_segments():
     tunes, frequencies = table(bench.oscillator_parameters({"curve": CURVE, "edge": None}))
-    assert tunes[1:-1] == pytest.approx([tune for tune, _ in CURVE])
-    assert frequencies[1:-1] == pytest.approx([frequency for _, frequency in CURVE], rel=1e-8)
-    assert tunes[0] == 0 and tunes[-1] == 2
+    assert tunes[1:8] == pytest.approx([tune for tune, _ in CURVE])
+    assert frequencies[1:8] == pytest.approx([frequency for _, frequency in CURVE], rel=1e-8)
+    assert tunes[0] == 0 and tunes[8:] == [2, 3, 4]
     # the end segments carried on: 465 MHz per volt below, 275 MHz per volt above
     assert frequencies[0] == pytest.approx(590e6 - 0.45 * 465e6, rel=1e-6)
-    assert frequencies[-1] == pytest.approx(913e6 + 0.70 * 275e6, rel=1e-6)
+    assert frequencies[8:] == pytest.approx([913e6 + step * 275e6 for step in (0.7, 1.7, 2.7)], rel=1e-6)
+    shorter = table(bench.oscillator_parameters({"curve": CURVE[:2], "edge": None}))[0]
+    assert shorter == [0, 0.45, 0.65, 2, 3, 4, 5, 6, 7, 8, 9]
 
 
 def test_oscillator_table_refuses_a_bad_curve():
-    for curve in (CURVE[:-1], CURVE[::-1], [(0.0, 1e8), *CURVE[1:]], [*CURVE[:-1], (1.3, -1.0)]):
+    for curve in (CURVE[:1], CURVE[::-1], [(0.0, 1e8), *CURVE[1:]], [*CURVE[:-1], (1.3, -1.0)],
+                  CURVE + [(1.4, 950e6), (1.5, 980e6), (1.6, 1e9)]):
         with pytest.raises(bench.BenchError):
             bench.oscillator_parameters({"curve": curve, "edge": None})
 
@@ -104,3 +107,23 @@ def test_stand_in_carries_the_ring_bias_load():
     assert lines[1].startswith("xibiasres_copy ring_bias_source vss vss sky130_fd_pr__res_high_po")
     text = bench.top_level(set(), {"curve": CURVE, "edge": None})
     assert "xibiasdiode_copy ibias_ring" in text and "ring_vco" not in text.split("xoscillator")[1]
+
+
+def test_curve_points_bracket_the_expected_lock_voltage():
+    # 2 % slow at the preset: the lock is expected 44 mV above it at the nominal gain
+    tunes = bench.curve_tunes(0.875, bench.TARGET_HZ / 1.02)
+    expected = 0.875 + 0.02 / bench.NOMINAL_GAIN
+    assert tunes[:4] == pytest.approx([0.825, 0.925, expected - 0.025, expected + 0.025])
+    assert tunes[4:] == list(bench.CURVE_POINTS)
+    # on frequency, the lock points fall halfway between the preset and the gain points
+    assert bench.curve_tunes(0.875, bench.TARGET_HZ) == pytest.approx([0.825, 0.925, 0.85, 0.90, *bench.CURVE_POINTS])
+    # 1.125 % slow, the lock points fall on the preset and a gain point and are left out
+    near = bench.curve_tunes(0.875, bench.TARGET_HZ / 1.01125)
+    assert len(near) == 6
+    assert len(near) == len(set(round(tune, 6) for tune in near)) and min(
+        abs(a - b) for a in [0.875, *near] for b in [0.875, *near] if a != b) >= bench.CURVE_SPACING
+
+
+def test_curve_points_stay_inside_the_control_range():
+    tunes = bench.curve_tunes(0.875, bench.TARGET_HZ / 1.5)
+    assert max(tunes) <= bench.CONTROL_RANGE[1] + 1e-12
