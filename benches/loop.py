@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from traclk import kit, measure, ngspice  # noqa: E402
+from traclk import lock_search as lock_figures  # noqa: E402
 from traclk.waveform import SimulationError, check_log, read_raw, read_wrdata  # noqa: E402
 
 REFERENCE_HZ = 50e6
@@ -28,7 +29,9 @@ FEEDBACK_LATE = 1e-9
 RUN_TIME = 2e-6
 SETTLE_TIME = 2.4e-6
 POWER_WINDOW = 200e-9
-STEP = 20e-12
+# at 20 ps the simulated ring period at ff hangs on where the time points fall on its edges
+# (doc/notes/loop-search-ff-repeatability.md), and a lock voltage holds only at the step it was found with
+STEP = 10e-12
 LEAD_IN_DEGREES = 30
 LEAD_IN = PERIOD * LEAD_IN_DEGREES / 360
 SHUNT_CAPACITANCE = 0.5e-12
@@ -38,6 +41,11 @@ BLOCKS = ("receiver", "pfd", "charge_pump", "ring_vco", "phase_buffers", "divide
 
 LOCK_TOLERANCE = 5e-5
 SEARCH_POINTS = 5
+# the ring alone starts from its enable and settles for some 45 ns at ss
+GUESS_STEPS = 2
+GUESS_TIME = 80e-9
+GUESS_SETTLE = 50e-9
+GUESS_CLOSE = 5e-6
 SEARCH_FIRST = 120e-9
 SEARCH_FIRST_SETTLE = 30e-9
 SEARCH_TIME = 80e-9
@@ -412,25 +420,24 @@ def edges_and_errors(wave, vdd):
 
 def search_point(env, models, band, code, vtune, index, previous):
     """Frequency of the ring in the open loop with every block on transistors and the
-    filter floating at `vtune`, from a line through the ck0 edges of the later half of the
-    window, and its change from the earlier half. The run starts from the previous point's
-    snapshot when there is one, and ends with a snapshot of its own taken just after a
-    feedback edge, so the later half is what the next run starts from."""
+    filter floating at `vtune`. The run starts from the previous point's snapshot when there
+    is one, and ends with a snapshot of its own taken just after a feedback edge, so the later
+    half of its window is what the next run starts from."""
     vdd = env["vdd"]
     length, settle = (SEARCH_TIME, SEARCH_SETTLE) if previous else (SEARCH_FIRST, SEARCH_FIRST_SETTLE)
-    wave, cpu = loop_run(env, models, band, code, filter_state(vtune), 1.0, length, f"lock_search{index}", None,
-                         idle_pump=True, snapshot=previous)
+    lines = loop_lines(env, models, band, code, filter_state(vtune), 1.0, idle_pump=True, snapshot=previous)
+    deck, data = write_deck(env, f"lock_search{index}", "traclk open loop at a trial vtune", [*lines, ".options klu"],
+                            f"tran {STEP} {length} 0 {STEP}", None, models)
+    cpu = run(deck, 4 * 3600)
+    wave = read_raw(data)
+    data.unlink()
+
     time = wave["time"]
     edges = measure.crossings(time, wave["v(ck0)"], vdd / 2)
-    edges = edges[edges > settle]
-    # whole divider cycles only, since the divider's load on ck0 changes with its state
-    cycles = (len(edges) - 1) // RATIO
-    if cycles < 2:
-        raise BenchError(f"lock search point {index}: only {len(edges)} ck0 edges after {settle * 1e9:g} ns")
-    whole = edges[:cycles * RATIO + 1]
-    half = cycles // 2 * RATIO
-    early, _ = measure.edge_period(whole[:half + 1])
-    period, error = measure.edge_period(whole[-half - 1:])
+    try:
+        figures = lock_figures.point_figures(edges[edges > settle], RATIO, TARGET_HZ)
+    except ValueError as error:
+        raise BenchError(f"lock search point {index}: {error}") from None
 
     feedback = measure.crossings(time, wave["v(fb)"], vdd / 2)
     feedback = feedback[feedback > 3e-9]
@@ -439,33 +446,54 @@ def search_point(env, models, band, code, vtune, index, previous):
         raise BenchError(f"lock search point {index}: fewer than two feedback edges")
     taken = int(np.searchsorted(time, feedback[-1] + SNAPSHOT_AFTER_FEEDBACK))
     following = feedback[-1] + (feedback[-1] - feedback[-2])
-    inside = (time >= whole[0]) & (time <= whole[-1])
-    offset = 1e6 * (1 / period / TARGET_HZ - 1)
-    uncertainty = 1e6 * error / period
-    drift = 1e6 * (early / period - 1)
+    inside = (time >= figures["first_edge"]) & (time <= figures["last_edge"])
     return {
         "vctrl": vtune,
         "vtune_mean": float(np.mean(wave["v(xtraclk.vtune)"][inside])),
-        "frequency": 1 / period,
-        "error_ppm": offset,
-        "uncertainty_ppm": uncertainty,
-        "drift_ppm": drift,
-        "bound_ppm": abs(offset) + 2 * uncertainty,
+        **{name: figures[name] for name in ("frequency", "error_ppm", "uncertainty_ppm", "drift_ppm", "bound_ppm")},
         "first_feedback": float(following - time[taken]),
         "snapshot": snapshot(wave, taken),
         "cpu": cpu,
     }
 
 
+def ring_guess(env, models, band, guess, slope):
+    """Newton steps on the ring alone, with its phase loads and bias, from the prelim's guess.
+    The prelim draws a line through two points 50 mV either side of mid vtune, and the ring's
+    curve bends enough between them to leave the guess up to 2,000 ppm off (ss)."""
+    voltage = guess
+    steps = []
+    for index in range(GUESS_STEPS):
+        deck, data = write_deck(env, f"lock_guess{index}", "ring at one band and vtune",
+                                oscillator_lines(env, models, band, voltage), f"tran {STEP} {GUESS_TIME} 0 {STEP}",
+                                ["v(ck0)"], models)
+        cpu = run(deck, 600)
+        wave = read_wrdata(data)
+        edges = measure.crossings(wave["time"], wave["v(ck0)"], env["vdd"] / 2)
+        try:
+            period, _ = measure.edge_period(edges[edges > GUESS_SETTLE])
+        except ValueError as error:
+            raise BenchError(f"lock search guess {index}: {error}") from None
+        steps.append({"vctrl": voltage, "frequency": 1 / period, "drift_ppm": 0.0, "cpu": cpu,
+                      "error_ppm": 1e6 * (1 / period / TARGET_HZ - 1)})
+        print(f"lock search guess {index}: vtune {voltage:.6f} V, ring alone {steps[-1]['error_ppm']:+.1f} ppm, "
+              f"{cpu:.0f} s", file=sys.stderr)
+        voltage = lock_figures.newton_voltage(steps, slope, TARGET_HZ, 0.0, env["vdd"], apart=1e-5)
+        if abs(steps[-1]["error_ppm"]) < GUESS_CLOSE * 1e6:
+            break
+    return voltage, steps
+
+
 def lock_search(env, models, band, code, guess, slope):
     """Newton search of the filter voltage at which the transistor ring, with every load it
-    has in the loop, runs at TARGET_HZ within LOCK_TOLERANCE. The bound of a point is its
-    offset plus twice the standard error of its period. Each step aims at the frequency
-    that the ring will reach if it drifts on as it did over the last window, and takes its
-    slope from the latest point at least 1 mV away, or from the gain measurement until
-    there is one, since a slow drift of the ring can swamp the change of a small step."""
+    has in the loop, runs at TARGET_HZ within LOCK_TOLERANCE, from a guess refined on the
+    ring alone. The bound of a point is its offset plus twice the standard error of its
+    period. Each step aims at the frequency that the ring will reach if it drifts on as it
+    did over the last window, and takes its slope from the latest point at least 1 mV away,
+    or from the gain measurement until there is one, since a slow drift of the ring can
+    swamp the change of a small step."""
     points = []
-    voltage = guess
+    voltage, guesses = ring_guess(env, models, band, guess, slope)
     previous = None
     for index in range(SEARCH_POINTS):
         point = search_point(env, models, band, code, voltage, index, previous)
@@ -480,17 +508,10 @@ def lock_search(env, models, band, code, guess, slope):
         # settle within the points left, so the search ends and reports the drift
         if index >= 1 and abs(point["drift_ppm"]) > 2e6 * LOCK_TOLERANCE:
             break
-        local = slope
-        apart = [other for other in points[:-1] if abs(other["vctrl"] - point["vctrl"]) > 1e-3]
-        if apart:
-            other = apart[-1]
-            secant = (point["frequency"] - other["frequency"]) / (point["vctrl"] - other["vctrl"])
-            if 0.25 * slope < secant < 4 * slope:
-                local = secant
-        expected = point["frequency"] * (1 + 1e-6 * point["drift_ppm"])
-        voltage = min(max(voltage + (TARGET_HZ - expected) / local, 0.0), env["vdd"])
+        voltage = lock_figures.newton_voltage(points, slope, TARGET_HZ, 0.0, env["vdd"])
     best = min(points, key=lambda point: point["bound_ppm"])
-    best["found"] = bool(best["bound_ppm"] <= 1e6 * LOCK_TOLERANCE and abs(best["drift_ppm"]) <= 1e6 * LOCK_TOLERANCE)
+    best["found"] = lock_figures.found(best, LOCK_TOLERANCE)
+    best["guess_cpu"] = sum(step["cpu"] for step in guesses)
     return best, points
 
 
@@ -702,7 +723,7 @@ def print_search(lock, points):
         print(f"the lock search ended {lock['bound_ppm']:.1f} ppm from {TARGET_HZ / 1e6:g} MHz at worst, with "
               f"the ring moving {lock['drift_ppm']:.1f} ppm over the window, against {LOCK_TOLERANCE * 1e6:g} ppm "
               "allowed for each, so the transistor runs do not start in lock")
-    figure("search_cpu_s", sum(point["cpu"] for point in points), 1)
+    figure("search_cpu_s", lock.get("guess_cpu", 0.0) + sum(point["cpu"] for point in points), 1)
 
 
 def print_settle(settle):
