@@ -79,8 +79,8 @@ The finer step costs CPU in every transistor run. At ff, from separate runs on a
 
 Both stay within the loop bench's 2,300 s a corner and its chain's 1,800 s, and KLU in the step and static phase error runs would take back part of the rise. The settling, step and static phase error runs at 10 ps, each from the searched lock point and its own settling run, give these figures against run T's at 20 ps:
 
-| Corner | Static phase error | Its drift | `step_error_pct` | Step and settling runs |
+| Corner | Static phase error | Its drift | `step_error_pct` | Settling run, step run |
 |---|---|---|---|---|
-| tt | 9.23 ps (10.74) | -0.14 ps | 3.6 (3.6) | locked, settled |
-| ss | 5.73 ps (5.41) | 0.07 ps | 4.1 (4.3) | locked, settled |
-| ff | 0.86 ps (1.73) | -0.45 ps | 2.8 (2.7) | locked, settled |
+| tt | 9.23 ps (10.74) | -0.14 ps | 3.6 (3.6) | settled, passed |
+| ss | 5.73 ps (5.41) | 0.07 ps | 4.1 (4.3) | settled, passed |
+| ff | 0.86 ps (1.73) | -0.45 ps | 2.8 (2.7) | settled, passed |
