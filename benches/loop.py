@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from traclk import kit, loop_verdict, measure, ngspice  # noqa: E402
+from traclk import lock_search as lock_figures  # noqa: E402
 from traclk.waveform import SimulationError, check_log, read_raw, read_wrdata  # noqa: E402
 
 REFERENCE_HZ = 50e6
@@ -27,7 +28,9 @@ RATIOS = range(12, 17)
 TARGET_HZ = RATIO * REFERENCE_HZ
 FEEDBACK_LATE = 1e-9
 PRESET_LATE = PERIOD * 30 / 360
-STEP = 20e-12
+# at 20 ps the simulated ring period at ff hangs on where the time points fall on its edges
+# (doc/notes/loop-search-ff-repeatability.md), and a lock voltage holds only at the step it was found with
+STEP = 10e-12
 LEAD_IN_DEGREES = 30
 LEAD_IN = PERIOD * LEAD_IN_DEGREES / 360
 SHUNT_CAPACITANCE = 0.5e-12
@@ -92,10 +95,10 @@ def ratio_of(text):
 
 
 def step_of(text):
-    """Largest time step from signoff's step_ps parameter, for runs outside CI at a finer
-    step than the 20 ps that every run of the bench uses, never a coarser one."""
+    """Largest time step from signoff's step_ps parameter, for runs outside CI that compare
+    the bench's STEP with a finer one or with the 20 ps it once used, never a coarser one."""
     if not text:
-        return 20e-12
+        return STEP
     try:
         value = float(text) * 1e-12
     except ValueError:
@@ -565,25 +568,20 @@ def edges_and_errors(wave, vdd):
 
 def search_point(env, models, band, code, vtune, index, previous):
     """Frequency of the ring in the open loop with every block on transistors and the
-    filter floating at `vtune`, from a line through the ck0 edges of the later half of the
-    window, and its change from the earlier half. The run starts from the previous point's
-    snapshot when there is one, and ends with a snapshot of its own taken just after a
-    feedback edge, so the later half is what the next run starts from."""
+    filter floating at `vtune`. The run starts from the previous point's snapshot when there
+    is one, and ends with a snapshot of its own taken just after a feedback edge, so the later
+    half of its window is what the next run starts from."""
     vdd = env["vdd"]
     length, settle = (SEARCH_TIME, SEARCH_SETTLE) if previous else (SEARCH_FIRST, SEARCH_FIRST_SETTLE)
     wave, cpu = loop_run(env, models, band, code, filter_state(vtune), 1.0, length, f"lock_search{index}", None,
                          idle_pump=True, snapshot=previous)
+
     time = wave["time"]
     edges = measure.crossings(time, wave["v(ck0)"], vdd / 2)
-    edges = edges[edges > settle]
-    # whole divider cycles only, since the divider's load on ck0 changes with its state
-    cycles = (len(edges) - 1) // RATIO
-    if cycles < 2:
-        raise BenchError(f"lock search point {index}: only {len(edges)} ck0 edges after {settle * 1e9:g} ns")
-    whole = edges[:cycles * RATIO + 1]
-    half = cycles // 2 * RATIO
-    early, _ = measure.edge_period(whole[:half + 1])
-    period, error = measure.edge_period(whole[-half - 1:])
+    try:
+        figures = lock_figures.point_figures(edges[edges > settle], RATIO, TARGET_HZ)
+    except ValueError as error:
+        raise BenchError(f"lock search point {index}: {error}") from None
 
     feedback = measure.crossings(time, wave["v(fb)"], vdd / 2)
     feedback = feedback[feedback > 3e-9]
@@ -592,18 +590,11 @@ def search_point(env, models, band, code, vtune, index, previous):
         raise BenchError(f"lock search point {index}: fewer than two feedback edges")
     taken = int(np.searchsorted(time, feedback[-1] + SNAPSHOT_AFTER_FEEDBACK))
     following = feedback[-1] + (feedback[-1] - feedback[-2])
-    inside = (time >= whole[0]) & (time <= whole[-1])
-    offset = 1e6 * (1 / period / TARGET_HZ - 1)
-    uncertainty = 1e6 * error / period
-    drift = 1e6 * (early / period - 1)
+    inside = (time >= figures["first_edge"]) & (time <= figures["last_edge"])
     return {
         "vctrl": vtune,
         "vtune_mean": float(np.mean(wave["v(xtraclk.vtune)"][inside])),
-        "frequency": 1 / period,
-        "error_ppm": offset,
-        "uncertainty_ppm": uncertainty,
-        "drift_ppm": drift,
-        "bound_ppm": abs(offset) + 2 * uncertainty,
+        **{name: figures[name] for name in ("frequency", "error_ppm", "uncertainty_ppm", "drift_ppm", "bound_ppm")},
         "first_feedback": float(following - time[taken]),
         "snapshot": snapshot(wave, taken),
         "edge": feedback_edge(wave, vdd, index),
@@ -613,12 +604,13 @@ def search_point(env, models, band, code, vtune, index, previous):
 
 def lock_search(env, models, band, code, guess, slope, first=None):
     """Newton search of the filter voltage at which the transistor ring, with every load it
-    has in the loop, runs at TARGET_HZ within LOCK_TOLERANCE. The bound of a point is its
-    offset plus twice the standard error of its period. Each step aims at the frequency
-    that the ring will reach if it drifts on as it did over the last window, and takes its
-    slope from the latest point at least 1 mV away, or from the gain measurement until
-    there is one, since a slow drift of the ring can swamp the change of a small step.
-    `first`, a Future, gets the first point as soon as it is measured."""
+    has in the loop, runs at TARGET_HZ within LOCK_TOLERANCE, from the lock voltage of the
+    prelim's curve. The bound of a point is its offset plus twice the standard error of its
+    period. Each step aims at the frequency that the ring will reach if it drifts on as it
+    did over the last window, and takes its slope from the latest point at least 1 mV away,
+    or from the curve's gain until there is one, since a slow drift of the ring can swamp
+    the change of a small step. `first`, a Future, gets the first point as soon as it is
+    measured."""
     points = []
     voltage = guess
     previous = None
@@ -637,17 +629,9 @@ def lock_search(env, models, band, code, guess, slope, first=None):
         # settle within the points left, so the search ends and reports the drift
         if index >= 1 and abs(point["drift_ppm"]) > 2e6 * LOCK_TOLERANCE:
             break
-        local = slope
-        apart = [other for other in points[:-1] if abs(other["vctrl"] - point["vctrl"]) > 1e-3]
-        if apart:
-            other = apart[-1]
-            secant = (point["frequency"] - other["frequency"]) / (point["vctrl"] - other["vctrl"])
-            if 0.25 * slope < secant < 4 * slope:
-                local = secant
-        expected = point["frequency"] * (1 + 1e-6 * point["drift_ppm"])
-        voltage = min(max(voltage + (TARGET_HZ - expected) / local, 0.0), env["vdd"])
+        voltage = lock_figures.newton_voltage(points, slope, TARGET_HZ, 0.0, env["vdd"])
     best = min(points, key=lambda point: point["bound_ppm"])
-    best["found"] = bool(best["bound_ppm"] <= 1e6 * LOCK_TOLERANCE and abs(best["drift_ppm"]) <= 1e6 * LOCK_TOLERANCE)
+    best["found"] = lock_figures.found(best, LOCK_TOLERANCE)
     return best, points
 
 

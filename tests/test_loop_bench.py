@@ -29,7 +29,8 @@ def test_ratio_from_the_n_parameter():
 
 
 def test_step_is_never_coarser_than_20_ps():
-    assert bench.step_of("") == pytest.approx(20e-12)
+    assert bench.step_of("") == pytest.approx(10e-12)
+    assert bench.step_of("20") == pytest.approx(20e-12)
     assert bench.step_of("5") == pytest.approx(5e-12)
     for text in ("25", "0", "-5", "fine"):
         with pytest.raises(bench.BenchError):
