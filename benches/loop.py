@@ -40,7 +40,10 @@ CURVE_SPACING = 0.01
 GAIN_STEP = 0.05
 NOMINAL_GAIN = 0.45
 LOCK_SPAN = 0.025
-SETTLE_DRIFT = 1e-12
+# the linear loop lacks the slow tail that the replica node's lag behind vctrl (about 0.2 us)
+# gives the pump's charge sharing, and planned to 1 ps it left the settling run 3 ps from
+# settled at tt, so the plan goes to 0.1 ps
+SETTLE_DRIFT = 0.1e-12
 SETTLE_MAX_CYCLES = 300
 BLOCKS = ("receiver", "pfd", "charge_pump", "ring_vco", "phase_buffers", "divider", "bias", "window_comparator")
 
