@@ -61,7 +61,7 @@ vcm cm0 0 {COMMON_MODE}
 * a behavioural source sets no breakpoints, so kicked cycles keep the time steps of the others
 bkick cm1 cm0 v = pwl(time,
 {pwl})
-vtone cm cm1 sin(0 {TONE_RMS * math.sqrt(2):.6e} {TONE_HZ:.6e} {tone_start:.6e})
+vtone cm cm1 sin(0 {receiver_isf.tone_peak(TONE_RMS):.6e} {TONE_HZ:.6e} {tone_start:.6e})
 vsrcp srcp cm dc 0 ac 1 sin(0 {PEAK} {1 / PERIOD:.6e})
 vsrcn srcn cm dc 0 sin(0 {-PEAK} {1 / PERIOD:.6e})
 rsrcp srcp inp 50
@@ -216,7 +216,7 @@ def measure(work, vdd, spans, kick_cycles, recovery, tone_cycles, tone_start, wa
     # tone: transient against the ISF's prediction
     edges = receiver_isf.cycle_edges(time, out, vdd / 2, PERIOD, 0.0, tone_cycles)
     dj = receiver_isf.rms_jitter(edges, PERIOD)
-    amplitude = TONE_RMS * math.sqrt(2)
+    amplitude = receiver_isf.tone_peak(TONE_RMS)
 
     def tone(t):
         return np.where(t > tone_start, amplitude * np.sin(2 * math.pi * TONE_HZ * (t - tone_start)), 0.0)
@@ -235,7 +235,7 @@ def measure(work, vdd, spans, kick_cycles, recovery, tone_cycles, tone_start, wa
     lengths = {len(density) for density in densities}
     if len(lengths) != 1:
         raise BenchError("the noise spectra have different frequency grids")
-    slew = 2 * PEAK * 2 * math.pi / PERIOD
+    slew = receiver_isf.crossing_slew(PEAK, PERIOD)
     rj = receiver_isf.random_jitter(frequency, np.mean(densities, axis=0), values, spans, slew)
 
     peak = np.max(np.abs(values))

@@ -118,6 +118,16 @@ def test_white_ring_noise_by_hajimiri():
     assert density == pytest.approx(8 * 1e24 * 4e-23 / (2 * math.pi * f) ** 2, rel=1e-9)
 
 
+def test_white_ring_noise_weights_the_sensitivity_rms():
+    # a sine sensitivity has a zero mean and a mean square of half its peak squared, so
+    # weighting by the square of the mean would give no white term at all
+    f = np.array([1e6])
+    g = 1e12 * np.sin(np.arange(8) * 2 * math.pi / 8 + 0.3)
+    white = np.full(8, 4e-23)
+    density = noise.ring_phase_density(f, g, white, {}, 1e4, 1.0, nodes=8)
+    assert density[0] == pytest.approx(8 * 0.5e24 * 4e-23 / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+
+
 def test_flicker_follows_the_sensitivity_mean():
     f = np.array([1e5])
     phase = np.arange(8) * 2 * math.pi / 8

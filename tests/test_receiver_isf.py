@@ -222,3 +222,13 @@ def test_read_columns_fails_on_bad_files():
         receiver_isf.read_columns(CASES / "receiver_isf_waves.txt", ["v(out)"], scale="frequency")
     with pytest.raises(ReceiverIsfError, match="backwards"):
         receiver_isf.read_columns(CASES / "receiver_isf_noise_backwards.txt", ["inoise_spectrum"], scale="frequency")
+
+
+def test_tone_peak_and_crossing_slew():
+    assert receiver_isf.tone_peak(8e-3) == pytest.approx(11.3137e-3, rel=1e-5)
+    # 400 mV peak differential at 50 MHz crosses zero at 0.1257 V/ns
+    assert receiver_isf.crossing_slew(0.2, 20e-9) == pytest.approx(0.12566e9, rel=1e-4)
+    for call in (lambda: receiver_isf.tone_peak(0.0), lambda: receiver_isf.crossing_slew(-0.2, 20e-9),
+                 lambda: receiver_isf.crossing_slew(0.2, 0.0)):
+        with pytest.raises(receiver_isf.ReceiverIsfError):
+            call()

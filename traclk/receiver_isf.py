@@ -221,6 +221,20 @@ def aperture_gain(values, spans, frequency):
     return np.abs(response) ** 2
 
 
+def tone_peak(rms):
+    """Peak of a sine tone of the given rms."""
+    if not rms > 0:
+        raise ReceiverIsfError(f"tone of {rms} V rms")
+    return rms * math.sqrt(2)
+
+
+def crossing_slew(peak, period):
+    """Differential slew at the zero crossing of a sine of `peak` on each side (V/s)."""
+    if not (peak > 0 and period > 0):
+        raise ReceiverIsfError(f"sine of {peak} V a side and {period} s")
+    return 2 * peak * 2 * math.pi / period
+
+
 def random_jitter(frequency, density, values, spans, slew):
     """Rms edge jitter from an input-referred differential noise density (V^2/Hz, one-sided)
     averaged over the ISF window and divided by the input slew at the crossing (V/s)."""
