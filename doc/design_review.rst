@@ -291,3 +291,167 @@ and two DC checks of the kit's pfet.
      - Lock also needs the four windows to sum to 512, a sticky bit keeps a loss, and after
        three stall restarts the logic sets ``cal_fail`` with a stall cause.
      - Logic bench cases for a dead ring and a loop held 0.2 % slow.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The logic, the loop model and the corner figures were reviewed from their netlists, benches
+and a clean-clone CI run, with short block runs where a finding needed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Called with a failed search, an unlocked static phase error run and 0.9 ps of drift,
+       the loop bench printed ``locked = 0`` beside a static phase error and a power that
+       passed their rows.
+     - ``static_phase_error`` and ``power`` pass on an unlocked run
+     - The verdict is taken in ``traclk/loop_verdict.py``. Both figures read nan unless the
+       search found its point, the settling run locked and settled, and the static phase
+       error run locked with its drift accepted.
+     - ``tests/test_loop_verdict.py``, which fails each condition alone; the ``loop`` bench
+       at every corner.
+   * - D2
+     - The settling run started on frequency at the fitted lock voltage and both transistor
+       runs at the searched one, so no run reached lock from the preset.
+     - the lock rows show holding, not reaching
+     - The settling run starts from the preset: the filter at the ladder's mid tap scaled
+       with the supply, pump code N, the searched band, the feedback 30 degrees late. Its
+       oscillator follows the ring's frequency measured at that band from 0.45 to 1.30 V,
+       with two points astride the expected lock voltage, so it starts 0.1 to 8.3 % off
+       frequency and acquires. ``make loop-full`` runs the whole transistor loop from the
+       same preset.
+     - The ``loop`` bench's ``settle_start_error_pct``, ``settle_lock_us``,
+       ``settle_locked`` and ``settle_drift_ps`` at every corner; run F2 of the README
+       (``make loop-full`` at tt).
+   * - D3
+     - With a failed model the step run was judged against the linear loop and passed.
+     - ``locked`` passes without the model
+     - A failed model fails the step run and ``locked``. The fallback and the branch for a
+       tree without the model's code are gone.
+     - ``tests/test_loop_verdict.py`` (a step run without the model's errors fails).
+   * - D4
+     - Six wrong versions of the jitter, envelope, drift and receiver code passed every
+       test.
+     - the jitter and lock figures are unguarded
+     - Tests that fail on each of them.
+     - ``tests/test_noise.py`` (a white term with a zero-mean sensitivity, the ISF's scale
+       from shifted edges), ``tests/test_loop_verdict.py`` (the 2 ps drift rule, an
+       envelope whose model is not monotone, the verdict and the step judgement),
+       ``tests/test_receiver_isf.py`` (the tone's peak and the crossing slew).
+   * - D5
+     - With the real pump and ring as the bias's loads, the start took 970 to 1073 ns and
+       the ring's floor gate settled 2.2 to 2.6 us after ``bias_en``, since the disabled
+       ring put its 20 pF floor filter on the bias line.
+     - ``bias_start`` passes while the real start misses it
+     - The bias bench loads the bias with the real pump and ring. A follower copies the bias
+       line onto the floor filter while the ring is disabled, in place of the short. The
+       pump's own start, whose replica buffer kicked its bias input up to 0.85 us after
+       ``bias_en``, is mended in the pump.
+     - ``bias_start`` and ``bias_start_temperature``; the new rows ``ring_floor_start`` and
+       ``ring_floor_start_temperature`` (floor gate within 4 mV by 1.92 us).
+   * - D6
+     - The divider's 1.6 GHz case ran at ratio 16 only, where the swallow never fires.
+     - the divider row misses the hardest case
+     - The fast case runs at ratios 13, 15 and 16.
+     - ``divider_ratios``.
+   * - D7
+     - The latch breaker's trigger rose to 0.31 V in a running ring at ss, -40 C and
+       1.71 V, with no bench printing it.
+     - start-up margin unmeasured
+     - ``ring_start`` prints the trigger's peak at band 0 and vtune 0, and at 0.45 V.
+     - The new row ``ring_breaker_trigger`` (at most 0.35 V, below the 100 nA onset of the
+       breaker at every corner); the slow-cold figure (0.318 V) goes to the crossings
+       table with the crossings work.
+   * - D8
+     - The graded bank tripled a ring deck's time and the drawn ring doubled it again, so
+       CI could not hold it within its time.
+     - CI at 71 minutes on 8 cores
+     - KLU in every transient but the ``.noise`` decks, runs that stop on their edge count,
+       fewer runs in each search, and a CPU budget for every bench measured around a
+       clean-clone CI run. The decoder in the logic and the plate holds belong to the
+       ring's layout work.
+     - The README's CPU table from run W; the graded bank's cost is measured when the
+       ring is drawn.
+   * - D9
+     - At ff five chained search points read periods 60 ppm apart at nearly one vctrl, and
+       the static phase error run alternated by about 4 ps.
+     - the phase-spacing fix was held back
+     - The scatter came from the simulator's step sequence at the 20 ps step, and every
+       transistor run of the loop bench now takes a 10 ps step. The four-inverter phase
+       buffers came back.
+     - The ``loop`` bench at ff (``lock_points``, ``lock_uncertainty_ppm``);
+       ``phase_spacing``; ``doc/notes/loop-search-ff-repeatability.md``.
+   * - D10
+     - At tt with another ratio the static phase error run still moved 0.04 ps a cycle and
+       printed nan.
+     - ``static_phase_error`` can fail at one N of 12 to 16
+     - The loop bench takes N (``make loop N=13``), and the static phase error run starts
+       from the settling run's filter, pump and bias state.
+     - Run N of the README, every N from 12 to 16 at tt.
+   * - D11
+     - The ring's period moved 0.11 % between a 20 ps and a 2.5 ps step, and how far the
+       transistor runs' figures move with it was unmeasured.
+     - timing figures unchecked against the step
+     - The runs at ff moved the settling run's error by 5 ps between 20 and 10 ps, over the
+       2 ps allowed, so CI's step is 10 ps in every run of the loop bench.
+     - Run D of the README (the loop bench at tt at 20, 10 and 5 ps).
+
+Review of the plan changed after D1 to D10
+------------------------------------------
+
+The changes above were reviewed once more from the specification and the plan, with a
+linear sampled model of the loop at the plan's values and the project's measured run costs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A 2.4 us settling run from the preset is not settled at ss.
+     - ``static_phase_error`` fails at ss
+     - The settling run's length is fixed before it starts, from the prelim's pump current
+       through the PFD, R1, C1 and the ring's gain at its lock voltage, through the linear
+       loop. Planned to 1 ps, it left the run 3 ps from settled at tt, since the linear
+       loop lacks the slow tail of the replica node's lag, so the plan goes to 0.1 ps.
+     - ``tests/test_loop_bench.py`` (the plan); the ``loop`` bench's ``settle_cycles`` and
+       ``settle_drift_ps`` at every corner.
+   * - E2
+     - The loop bench's runs could not hold a 1,200 s budget, and the table left out the
+       faults and the drawn ring's configuration.
+     - the budget is fiction
+     - The loop bench has 2,300 s a corner and its chain 1,800 s; every line is set from a
+       measured run.
+     - The README's CPU table from run W.
+   * - E3
+     - The transistor loop settled 8 to 12 ps from the behavioural run's offset, which the
+       2 ps rule over cycles 1 to 20 can't accept.
+     - nan at any corner with more than 4 ps of difference
+     - The static phase error run lasts 30 cycles, and its figure is the mean of cycles 21
+       to 30 within 2 ps of cycles 11 to 20. Two causes of the start transient were found:
+       the settling run's stand-in left the ring's bias line unloaded, and a lock voltage
+       interpolated across a 0.22 V gap of the curve moved the filter 7 mV at ss.
+     - The ``loop`` bench's ``spe_drift_ps`` at every corner;
+       ``doc/notes/loop-static-error-start.md``.
+   * - E4
+     - "Unit k is on for every band above k" makes band 15 the slowest.
+     - the search runs away
+     - Unit k is on for every band below 15 - k, decoded in the logic.
+     - Belongs to the ring's layout work: the logic bench's case over all 16 codes.
+   * - E5
+     - A 400 kohm res_high_po hold puts some 29 fF on the plate, or needs 1,300 short legs.
+     - the off units stay in circuit, or the cost returns
+     - The hold and its device count are chosen together, checked against a finely
+       segmented hold.
+     - Belongs to the ring's layout work: the ``vco`` bench's off-unit capacitance print.
