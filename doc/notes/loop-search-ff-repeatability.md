@@ -49,7 +49,7 @@ The 20 ps row repeats run T's figures at ff. The behavioural settling run that t
 ## Fix
 The transistor runs of the loop bench take a 10 ps largest step (`STEP` in `benches/loop.py`), which makes the simulator's scatter at ff small against the lock tolerance and the 2 ps drift rule. The tolerance, the drift bound and the window of each point are unchanged.
 
-The search also starts closer. Its first guess is refined by at most two Newton steps on the ring alone with its phase loads and bias (80 ns runs measured after 50 ns, since that deck settles for some 45 ns at ss), because the prelim's line through 50 mV either side of mid vtune leaves the guess 235 ppm off at ff and 1,854 ppm off at ss. The ring alone reads 13 ppm faster than the whole open loop at ff and ss and 20 ppm faster at tt (160 to 200 ns runs at the voltages the search found, 10 ps). That is too close to the tolerance for it to stand in for the loop, whose points also give the snapshot that the transistor runs start from. The loop points run with `.options klu`, which gave the same figures to 0.001 ppm and 30 % less CPU at ff. The measurement code is in `traclk/lock_search.py` with its tests in `tests/test_lock_search.py`.
+The search also starts closer. On the search branch its first guess was refined by at most two Newton steps on the ring alone (80 ns runs measured after 50 ns, since that deck settled for some 45 ns at ss when started by an enable pulse), because the prelim's line through 50 mV either side of mid vtune left the guess 235 ppm off at ff and 1,854 ppm off at ss. The ring alone reads 13 ppm faster than the whole open loop at ff and ss and 20 ppm faster at tt (160 to 200 ns runs at the voltages the search found, 10 ps). That is too close to the tolerance for it to stand in for the loop, whose points also give the snapshot that the transistor runs start from. In the main line the prelim's curve now starts its ring with an edge in flight and measures two points astride the expected lock voltage (`loop-ring-curve.md`), and its lock voltage is the first guess, with no Newton steps on the ring alone; the first point then lay within 150 ppm at every corner. The loop points run with `.options klu`, which gave the same figures to 0.001 ppm and 30 % less CPU at ff. The measurement code is in `traclk/lock_search.py` with its tests in `tests/test_lock_search.py`.
 
 Searches before (20 ps, no refined guess) and after the fix, each from its own prelim at that step, schematic, in the environment of `signoff sim signoff/traclk.toml loop --corner C`:
 
