@@ -51,7 +51,7 @@ The transistor runs of the loop bench take a 10 ps largest step (`STEP` in `benc
 
 The search also starts closer. On the search branch its first guess was refined by at most two Newton steps on the ring alone (80 ns runs measured after 50 ns, since that deck settled for some 45 ns at ss when started by an enable pulse), because the prelim's line through 50 mV either side of mid vtune left the guess 235 ppm off at ff and 1,854 ppm off at ss. The ring alone reads 13 ppm faster than the whole open loop at ff and ss and 20 ppm faster at tt (160 to 200 ns runs at the voltages the search found, 10 ps). That is too close to the tolerance for it to stand in for the loop, whose points also give the snapshot that the transistor runs start from. In the main line the prelim's curve now starts its ring with an edge in flight and measures two points astride the expected lock voltage (`loop-ring-curve.md`), and its lock voltage is the first guess, with no Newton steps on the ring alone; the first point then lay within 150 ppm at every corner. The loop points run with `.options klu`, which gave the same figures to 0.001 ppm and 30 % less CPU at ff. The measurement code is in `traclk/lock_search.py` with its tests in `tests/test_lock_search.py`.
 
-Searches before (20 ps, no refined guess) and after the fix, each from its own prelim at that step, schematic, in the environment of `signoff sim signoff/traclk.toml loop --corner C`:
+Searches before (20 ps, no refined guess) and after the fix on the search branch (10 ps, with the ring-alone guess), each from its own prelim at that step, schematic, in the environment of `signoff sim signoff/traclk.toml loop --corner C`. With the curve as the guess instead, the main line took 2, 1 and 1 points at tt, ss and ff (227, 123 and 130 s, four-inverter buffers).
 
 | Corner | Step | Points | Lock vctrl (V) | Offset (ppm) | Uncertainty (ppm) | Drift (ppm) | Search CPU |
 |---|---|---|---|---|---|---|---|
