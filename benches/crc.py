@@ -282,3 +282,4 @@ if __name__ == "__main__":
     except (BenchError, ReceiverIsfError) as error:
         print(f"crc: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"bench_cpu_s = {ngspice.process_cpu():.0f}")

@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT))
 from traclk import fit as fitting  # noqa: E402
 from traclk import measure  # noqa: E402
 from traclk import model_loop as loop  # noqa: E402
+from traclk.ngspice import process_cpu  # noqa: E402
 from traclk.waveform import WaveformError, read_raw  # noqa: E402
 
 RTL = ROOT / "rtl"
@@ -748,6 +749,7 @@ def main(argv=None):
          for case in cases], indent=2) + "\n")
     print(f"failures = {counts['failures']}")
     print(f"cases = {counts['cases']}")
+    print(f"bench_cpu_s = {process_cpu():.0f}")
     return status
 
 

@@ -5,7 +5,6 @@ import argparse
 import importlib.util
 import json
 import os
-import resource
 import sys
 import threading
 import time
@@ -1016,8 +1015,7 @@ def whole_bench(env, models):
     report(lock, settle, step, spe)
     figure("wall_s", time.monotonic() - began, 0)
     # every ngspice run of the bench and of its model thread, and the bench's own Python
-    figure("cpu_s", sum(usage.ru_utime + usage.ru_stime for usage in
-                        (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))), 0)
+    figure("bench_cpu_s", ngspice.process_cpu(), 0)
 
 
 def one_part(env, models, part):

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from traclk import fit as fitting  # noqa: E402
 from traclk import model_loop  # noqa: E402
 from traclk import noise  # noqa: E402
+from traclk.ngspice import process_cpu  # noqa: E402
 from traclk.block_fit import TEMPERATURES, BlockFitError, block_fit  # noqa: E402
 
 FIXED_BAND = 8
@@ -184,3 +185,4 @@ if __name__ == "__main__":
     except (BenchError, BlockFitError, fitting.FitError, model_loop.ModelError, ValueError) as failure:
         print(f"model bench: {failure}", file=sys.stderr)
         sys.exit(1)
+    print(f"bench_cpu_s = {process_cpu():.0f}")

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from traclk import fit, kit, measure, spacing  # noqa: E402
-from traclk.ngspice import Session, SessionError  # noqa: E402
+from traclk.ngspice import Session, SessionError, process_cpu  # noqa: E402
 
 RATIO = 16
 TARGET_HZ = RATIO * fit.REFERENCE_HZ
@@ -330,3 +330,4 @@ if __name__ == "__main__":
     except BenchError as error:
         print(f"ring: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"bench_cpu_s = {process_cpu():.0f}")

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from traclk.measure import band_overlap_pct, crossings, frequency, largest_step_pct, smallest_step_pct  # noqa: E402
 from traclk import kit  # noqa: E402
+from traclk.ngspice import process_cpu  # noqa: E402
 from traclk.waveform import read_wrdata  # noqa: E402
 
 BANDS = range(16)
@@ -246,3 +247,4 @@ if __name__ == "__main__":
     except BenchError as error:
         print(f"vco: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"bench_cpu_s = {process_cpu():.0f}")

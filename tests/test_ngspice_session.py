@@ -54,3 +54,14 @@ def test_missing_vector_fails(session):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(SessionError, match="missing"):
         Session(tmp_path / "absent.spice", tmp_path / "absent.log")
+
+
+def test_process_cpu_counts_waited_children():
+    import subprocess
+    import sys
+
+    from traclk.ngspice import process_cpu
+
+    before = process_cpu()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert process_cpu() - before > 0.02

@@ -1,6 +1,7 @@
 """Batch runs of ngspice that report their own CPU time."""
 
 import os
+import resource
 import subprocess
 import threading
 from pathlib import Path
@@ -19,6 +20,13 @@ def run(deck, stdout, stderr=subprocess.STDOUT, timeout=1800):
         timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def process_cpu():
+    """CPU seconds of this process and every child it has waited for, as a bench's own
+    figure of what it cost."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 class SessionError(RuntimeError):
