@@ -179,34 +179,47 @@ first. Benches load each phase with 50 fF and one `sky130_fd_sc_hd__inv_1`.
 | `crc` | The receiver driven from the board's sine and loaded by the PFD and the comparators: its common-mode ISF from paired kicks, the jitter of a 1 MHz tone of 8 mV rms, and a random jitter estimate from `.noise` and the ISF | `dj_ps`, `isf_error_pct` |
 | `receiver`, `pfd`, `divider`, `charge_pump`, `bias`, `window_comparator` | One deck a block under `benches/blocks/` | the block rows of the table |
 
-The loop bench starts every run at N = 16 from the preset band and code with the reference
-as a 50 MHz sine of 400 mV peak differential at 0.9 V common mode through 50 ohm per side.
-Static phase error is the size of the mean time from the reference's rising edge to the
-feedback's at the PFD. It runs, in parallel and one thread each:
+The loop bench runs at N = 16 in CI and at any N from 12 to 16 with `make loop N=13`. Every
+run takes a 10 ps largest step (a 20 ps step scattered the ring's period at ff,
+`doc/notes/loop-search-ff-repeatability.md`). The reference is a 50 MHz sine of 400 mV peak
+differential at 0.9 V common mode through 50 ohm per side, and static phase error is the size
+of the mean time from the reference's rising edge to the feedback's at the PFD. The prelim
+finds the band as calibration does (a binary search at the ladder's mid tap), the ring's
+frequency at that band from 0.45 to 1.30 V with two points astride the expected lock
+voltage, the pump's current through the PFD, R1 and C1. Then it runs, in parallel and one
+thread each:
 
 1. The lock-voltage search: open-loop runs of every block on transistors with the filter
-   floating, chained from one to the next, until the ring runs at 800 MHz within 0.005 %
-   and drifts by less than that over its window.
-2. The settling run: 2.4 us from the preset with the first feedback edge 1 ns late, the ring,
-   buffers and divider replaced by a phase integrator fitted to the ring measured in the same
-   bench. Its feedback edge is drawn through the 10, 30, 50, 70 and 90 % crossings of the
-   divider's own output edge, measured in a 70 ns open-loop run of every block on
-   transistors. The mean of its last 10 cycles must lie within 2 ps of the 10 before
+   floating, chained from one to the next, from the curve's lock voltage until the ring runs
+   at N x 50 MHz within 0.005 % and drifts by less than that over its window. The first
+   point's run also gives the crossings of the divider's own output edge at 10, 30, 50, 70
+   and 90 % of the supply.
+2. The settling run, from the preset: the filter at the ladder's mid tap scaled with the
+   supply, pump code N, the searched band and the feedback 30 degrees late. The ring,
+   buffers and divider are one phase integrator that follows the measured curve and draws
+   the divider's edge, so the run starts off frequency (`settle_start_error_pct`) and
+   acquires (`settle_lock_us`). Its length is fixed before it starts, by the linear loop
+   with the prelim's figures run to 0.1 ps of drift (`doc/notes/loop-settling-plan.md`).
+   The mean of its last 10 cycles must lie within 2 ps of the 10 before
    (`settle_drift_ps`).
 3. The step run: 20 cycles on transistors from the searched lock voltage with the feedback
-   1 ns late. Every feedback period must hold 16 ring cycles, the late edge must pump vctrl
+   1 ns late. Every feedback period must hold N ring cycles, the late edge must pump vctrl
    up and the early edges of the overshoot pump it down, and the error must stay within the
    model's envelope from the same start plus 100 ps. The same cycles give `step_error_pct`
    against the model (`model`'s `step_response`), whose pump gain is the charge per
-   picosecond of offset that the pump delivers through the PFD, measured at the corner.
-4. The static phase error run: 20 cycles on transistors from the settling run's final filter
-   voltages and phase offset at the searched lock voltage. `phase_error_ps` is the size of
-   the mean of cycles 11 to 20, accepted only when it is within 2 ps of the mean of cycles 1
-   to 10 (`spe_drift_ps`). Its last ten cycles give `power_mw`.
+   picosecond of offset that the pump delivers through the PFD, measured at the corner. A
+   failed model fails the step run.
+4. The static phase error run: 30 cycles on transistors from the settling run's final
+   filter, pump and bias state and phase offset, moved to the searched lock voltage, with
+   the ring, buffers and divider from the search's snapshot. `phase_error_ps` is the size of
+   the mean of cycles 21 to 30, accepted only when it is within 2 ps of the mean of cycles
+   11 to 20 (`spe_drift_ps`). Its last ten cycles give `power_mw`.
 
 `locked` is 1 only when the search found the lock voltage, the settling run locked (every
 error of its last 20 cycles within 100 ps and every period within 0.1 %) and settled, the
-static phase error run locked, and the step run passed.
+static phase error run held lock over its 30 cycles with its drift accepted, and the step run
+passed. `phase_error_ps` and `power_mw` read nan unless the search, the settling run and the
+static phase error run all held (`traclk/loop_verdict.py`).
 
 ## Run time
 
