@@ -119,7 +119,8 @@ See `signoff/pending`.
 | `signoff` | Sign-off of every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. |
 | ngspice 45 | All circuit simulation, one thread a run, with d_cosim for the logic in the loop model |
 | OpenVAF | Compiles the model's oscillator, divider and reference (`model/*.va`) to OSDI |
-| Icarus Verilog 13 | The RTL testbench, the reset test and the d_cosim model of the logic |
+| Icarus Verilog 13 | The RTL testbench, the reset test and the d_cosim model of the logic in the logic bench |
+| Verilator 5 with g++ | The d_cosim model of the logic in the model bench's temperature ramps, which it runs about a quarter faster than Icarus |
 | Yosys with `read_slang` | Synthesis of the logic to `sky130_fd_sc_hd` |
 | Python 3 with NumPy, pytest and matplotlib | Benches, measurement code, tests and plots |
 | sky130A in `$PDK_ROOT` | Device models, and the kit's inverter and cells used as loads and by the synthesis |
@@ -134,13 +135,14 @@ the other tools are on the path, and runs `make check`.
 | `make check` | `make build`, `make test`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make build` | Checks the cells, compiles the model with OpenVAF and the RTL with Icarus under `build/` |
 | `make test` | The tests of the measurement, fit, noise and deck code (`tests/`) |
-| `make vco`, `make loop`, `make model CORNER=ss` | One bench at one corner through `signoff sim` |
+| `make vco`, `make model CORNER=ss` | One bench at one corner through `signoff sim` |
+| `make loop CORNER=ff N=13` | The loop bench at one corner and one ratio from 12 to 16 (N = 16 by default) |
 | `make logic` | The logic bench |
 | `make ring` | The ring bench at one corner with the row's 20 mismatch samples, about 45 minutes of CPU |
 | `make crc CORNER=ss TEMP=-40` | The crc bench at a chosen corner and temperature |
 | `make isf CORNER=ss TEMP=-40` | The receiver's ISF at a chosen corner and temperature, printed and plotted in `build/receiver_isf.png` |
 | `make budget` | The model bench at tt and a plot of the phase noise estimate by source in `build/phase_noise.png` |
-| `make loop-full CORNER=tt` | The whole transistor loop for 2 us, about an hour a corner, from `benches/loop_full.toml` |
+| `make loop-full CORNER=tt` | The whole transistor loop from the preset for as long as the settling run, about an hour a corner, from `benches/loop_full.toml` |
 
 `doc/phase_noise.png` was made by `doc/plots/phase_noise.py` from the `phase_noise.csv` of run M
 at tt.
