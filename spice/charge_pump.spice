@@ -179,11 +179,24 @@ xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xpresetn vctrl preset vrep vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xpresetp vctrl presetb vrep vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
+* up reference start-up
+* The four reference units alone take vbp and vcp down about half a microsecond after vbn,
+* as the lines carry about 1,250 um2 (at code 16) and 420 um2 of pmos gate, and the buffer
+* meanwhile pulls vrep to ground. Two pulls take both lines down as soon as vbn rises.
+* one and a half pmos units against one nmos unit, so kick rises once the copy carries two
+* thirds of its final current, and sits near vdd in use with both pulls at least 0.3 V off
+xkicksense kick vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xkicksink kick vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, to pull with vbp near one threshold at ss and -40 C; the vcp pull is half the size
+xkickbp vss kick vbp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkickcp vss kick vcp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire
 cwire_vbn vbn vss 10f
 cwire_vbp vbp vss 10f
 cwire_vcp vcp vss 10f
 cwire_ibias ibias vss 10f
+cwire_kick kick vss 2f
 cwire_psrc psrc vss 5f
 cwire_nsrc nsrc vss 5f
 cwire_vrep vrep vss 20f
