@@ -58,9 +58,10 @@ ff with 105 C and 1.71 V. `signoff sim signoff/traclk.toml vco --corner tt` gave
 a capacitor to the ring, which cost about 7 % more CPU in that bench (126 s against 117 s,
 one run each).
 
-`bias_start` is still missed at tt (846 ns), ff (677 ns) and at the cold ends of every corner
-(750 to 853 ns), against 640 ns, by the pump's own start above. It is not mended here. The
-pump's current is inside 2 % well before the preset starts at 1.28 us.
+`bias_start` was then still missed at tt (846 ns), ff (677 ns) and at the cold ends of every
+corner (750 to 853 ns), against 640 ns, by the pump's own start above. The pump's start is
+mended in the pump (`charge_pump-start-up.md`), and the row now reads 324, 379 and 266 ns at
+tt, ss and ff and at most 491 ns over the `at` sweep.
 
 The bench integrates with gear, since trap left a ringing error of a few percent on the
 currents read through the sense sources, which at ff made the pump current look 2 % off
