@@ -153,10 +153,10 @@ at tt.
 |---|---|---|
 | `receiver` | `inp inn out vdd vss` | Self-biased complementary amplifier and two inverters |
 | `pfd` | `ref fb up upb dn dnb vdd vss` | Nine-NAND tri-state PFD, inverter delay in the reset path |
-| `charge_pump` | `up upb dn dnb code4..code0 preset vmid ibias vctrl vrep vdd vss` | Current-steering pump, unit 1.67 uA, unity-gain replica buffer, preset to vmid |
+| `charge_pump` | `up upb dn dnb code4..code0 preset vmid ibias vctrl vrep vdd vss` | Current-steering pump, unit 1.67 uA, unity-gain replica buffer, preset to vmid, start-up pulls on its pmos bias lines |
 | `loop_filter` | `vctrl vtune vss` | R1 18 kohm and C1 20 pF, C2 0.3 pF, R3 10 kohm and C3 0.2 pF |
-| `ring_vco` | `vtune band3..band0 ibias en r0..r7 vdd vss` | Four-stage ring, V-to-I, 4-bit band bank (band 15 fastest) with off plates held at mid-supply |
-| `phase_buffers` | `r0..r7 ck0..ck7 vdd vss` | Three inverters from the opposite ring node to each phase, equal loads on every phase |
+| `ring_vco` | `vtune band3..band0 ibias en r0..r7 vdd vss` | Four-stage ring, V-to-I, 4-bit band bank (band 15 fastest) with off plates held at mid-supply, floor filter precharged from the bias line while disabled |
+| `phase_buffers` | `r0..r7 ck0..ck7 vdd vss` | Four inverters from each phase's own ring node, a 2.5/0.3 um first nfet, equal loads on every phase |
 | `divider` | `clk ratio4..ratio0 fb vdd vss` | Four TSPC 2/3 cells with range extension, ratio 8 to 31 |
 | `bias` | `en ibias_pump ibias_ring vdd vss` | Beta multiplier and supply-over-resistor references |
 | `window_comparator` | `vrep clk mode lo hi vmid vdd vss` | Two clocked comparators, res_high_po ladder and tap select |
