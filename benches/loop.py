@@ -4,6 +4,7 @@
 import argparse
 import importlib.util
 import json
+import math
 import os
 import sys
 import threading
@@ -1078,9 +1079,14 @@ def whole_loop(env, models, slice_ns):
     figure("first_error_ps", errors[0] * 1e12, 1)
     if locked_from is not None:
         figure("lock_us", float(times[locked_from] - times[0]) * 1e6, 3)
-    print(f"locked = {int(measure.is_locked(reference, feedback, PERIOD))}")
+    locked = measure.is_locked(reference, feedback, PERIOD)
+    drift = measure.mean_drift(errors[-20:])
+    print(f"locked = {int(locked)}")
     figure("phase_error_signed_ps", float(np.mean(errors[-10:])) * 1e12)
-    figure("drift_ps", measure.mean_drift(errors[-20:]) * 1e12)
+    figure("drift_ps", drift * 1e12)
+    # the size of the last ten cycles' mean, on a locked and settled run only, as in the bench
+    figure("phase_error_ps", abs(float(np.mean(errors[-10:]))) * 1e12
+           if locked and abs(drift) <= loop_verdict.DRIFT_LIMIT else math.nan)
     figure("power_mw", -measure.average_power(wave["time"], wave["i(vdd)"], vdd, end - 10 * PERIOD, end) * 1e3, 3)
 
 

@@ -112,6 +112,25 @@ Everything below stands in `signoff/pending`, which `make check` prints.
 
 See `signoff/pending`.
 
+## Getting started
+
+On a machine with the tools of the table below and sky130A in `$PDK_ROOT`, this installs what
+the project takes from the package registries and runs the loop bench at the typical corner,
+printing its figures (about 25 minutes of wall time and 36 minutes of CPU):
+
+```
+apt-get install -y -qq make patch >/dev/null && python3 -m pip install -q -r requirements.txt && make loop CORNER=tt
+```
+
+This runs what CI runs: the build, the tests and `signoff run` on every configuration in
+`signoff/`, then prints `signoff/pending`:
+
+```
+bash .ci/run
+```
+
+Both were run as written on a clean clone of the main line (runs G and W below).
+
 ## Tools
 
 | Tool | Use |
