@@ -355,3 +355,23 @@ def test_band_search_reads_bands_in_the_logic_order():
     read.clear()
     assert fit.band_search(lambda band: read.append(band) or (1 if band < 11 else -1)) == 11
     assert read == [8, 12, 10, 11, 10]
+
+
+def test_cold_ring_runs_hold_their_step(tmp_path, monkeypatch):
+    from traclk import block_fit
+
+    class Stop(Exception):
+        pass
+
+    def capture(env, name, circuit, control, inverter=True):
+        captured.extend(line for line in control if line.startswith("tran "))
+        raise Stop
+
+    captured = []
+    monkeypatch.setattr(block_fit, "simulate", capture)
+    env = {"vdd": 1.8, "folder": tmp_path}
+    points = [(0, 0.875, -40.0, 500e6), (0, 0.875, 27.0, 500e6), (15, 0.875, -40.0, 1e9)]
+    with pytest.raises(Stop):
+        block_fit.ring_runs(env, "ring", points)
+    steps = [float(line.split()[1]) for line in captured]
+    assert steps == pytest.approx([block_fit.COLD_STEP, 40e-12, 20e-12], rel=1e-3)

@@ -309,3 +309,10 @@ def test_verilator_logic_fails_without_the_icarus_card(tmp_path, monkeypatch):
     monkeypatch.setattr(model_loop, "LOGIC", garbled)
     with pytest.raises(model_loop.ModelError):
         model_loop.verilator_logic(tmp_path, tmp_path / "control_logic.so")
+
+
+def test_edge_step_is_set_only_when_asked():
+    record = synthetic_fit()
+    assert "edge_step" not in model_loop.model_card(record)
+    cards = model_loop.model_card(record, edge_step=5e-12).splitlines()
+    assert len(cards) == 2 and all(card.endswith(" edge_step=5e-12") for card in cards)

@@ -17,6 +17,8 @@ SWEEP_BANDS = (0, 8, 15)
 CYCLES = 5
 SKIP = 2
 STEPS_PER_CYCLE = 50
+# as on the vco bench, a step above about 28 ps stalls Newton in the stage latches at -40 C
+COLD_STEP = 25e-12
 RUN_LIMIT = 3
 PUMP_CODES = (12, 16)
 GAIN_LATE = 0.2e-9
@@ -92,6 +94,8 @@ def ring_runs(env, name, points):
     for index, (band, vtune, temp, guess) in enumerate(points):
         control += [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in (3, 2, 1, 0)]
         step = 1 / (guess * STEPS_PER_CYCLE)
+        if temp < 0:
+            step = min(step, COLD_STEP)
         stop = RUN_LIMIT * edges / guess
         wave = env["folder"] / f"{name}_{index}.txt"
         wave.unlink(missing_ok=True)

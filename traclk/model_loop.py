@@ -29,6 +29,9 @@ WINDOW_TIME = 128 * PERIOD
 RAMP = 100e-6
 HOLD = 4e-6
 RAMP_STEP = 2e-9
+# the ramps approach each ref and fb edge to 5 ps rather than the model's 1 ps, which takes an
+# eighth off their time points; lock, band and the vctrl range do not resolve a few ps of edge
+RAMP_EDGE_STEP = 5e-12
 
 
 class ModelError(RuntimeError):
@@ -70,16 +73,17 @@ def run(deck, timeout=1800):
     return output, seconds
 
 
-def model_card(fit, phase0=0.0):
+def model_card(fit, phase0=0.0, edge_step=None):
     ring = fit["ring"]
     values = {"vdd": fit["vdd"], "fref": fitting.REFERENCE_HZ, "phase0": phase0,
               **{f"fband{band}": hz for band, hz in enumerate(ring["fband"])},
               **{key: ring[key] for key in fitting.RING_KEYS if key != "fband"},
               "fraction_floor": fitting.FRACTION_FLOOR}
+    edge = "" if edge_step is None else f" edge_step={edge_step:.6g}"
     text = " ".join(f"{key}={value:.10g}" for key, value in values.items())
-    return (f".model ring_divider_fit ring_divider {text}\n"
+    return (f".model ring_divider_fit ring_divider {text}{edge}\n"
             f".model reference_fit reference_clock vdd={fit['vdd']} fref={fitting.REFERENCE_HZ} "
-            f"first_edge={REFERENCE_START}")
+            f"first_edge={REFERENCE_START}{edge}")
 
 
 def bit_sources(prefix, value, width, vdd):
@@ -199,7 +203,7 @@ def step_response(fit, folder, band, ratio=16, vctrl=None, zero=None, vtune=None
 
 
 def ramp(fit, folder, ratio, cold_to_hot, cold=-40.0, hot=105.0, start=RAMP_START, duration=RAMP, band=None,
-         name=None):
+         name=None, step=RAMP_STEP, edge_step=RAMP_EDGE_STEP):
     """The logic calibrates the loop at one temperature end and locks, and the temperature
     then ramps to the other over `duration` from `start`. A band given is set by hand, which
     skips the search. Returns what the logic and the loop did from lock to the end, and
@@ -212,7 +216,7 @@ def ramp(fit, folder, ratio, cold_to_hot, cold=-40.0, hot=105.0, start=RAMP_STAR
     stop = ramp_end + HOLD
     name = name or f"ramp_n{ratio}_{'up' if cold_to_hot else 'down'}"
     writes = startup_writes(ratio, ENABLE if band is None else ENABLE | MANUAL, band)
-    view, cpu = logic_transient(fit, folder, name, stop, step=RAMP_STEP, verilator=True, writes=writes,
+    view, cpu = logic_transient(fit, folder, name, stop, step=step, verilator=True, edge_step=edge_step, writes=writes,
                                 temperature=[(0, begin), (start, begin), (ramp_end, end), (stop, end)])
 
     time = view["time"]
@@ -576,7 +580,7 @@ LOGIC_VECTORS = ("ref", "ref_loop", "fb", "vctrl", "vtune", "ring_loop_en", *LOG
                  *(f"reg_read_data{bit}" for bit in reversed(range(8))))
 
 
-def logic_transient(fit, folder, name, stop, step=1e-9, verilator=False, **options):
+def logic_transient(fit, folder, name, stop, step=1e-9, verilator=False, edge_step=None, **options):
     """Runs the model loop under the logic to `stop` and returns its waveform, with the digital
     outputs as booleans and band, ratio and reg_read_data as integers. The logic runs in Icarus,
     or in Verilator when asked."""
@@ -597,7 +601,7 @@ def logic_transient(fit, folder, name, stop, step=1e-9, verilator=False, **optio
     # a stopped ring at a whole cycle would hold fb at vdd/2, where the bridges chatter, so it starts low
     deck.write_text("\n".join([
         f"traclk loop model under the control logic: {name}",
-        model_card(fit, 0.75),
+        model_card(fit, 0.75, edge_step),
         *logic_loop_lines(fit, logic=logic, **options),
         ".control",
         "set num_threads=1",

@@ -166,7 +166,7 @@ alterparam bit2 = 0
 alterparam bit1 = 0
 alterparam bit0 = 0
 reset
-tran 50p 250n 0 500p
+tran 50p 250n 0 125p
 let half = v(vdd)[0]/2
 let edge1 = -1
 let edge2 = -1
