@@ -68,7 +68,17 @@ Every judged row holds. The vco figures at ff against a reference with every run
 | `jitter_ps` | 3.928 | 3.928 | 4.203 | 4.203 | 3.482 | 3.464 |
 | `drift_pct` | -2.49 | -2.60 | | 0.85 | -8.37 | -8.35 |
 
-At tt and ss the loop figures are unchanged, since the bandwidth is taken at the corner's temperature, where the cold points of the temperature term do not enter. The -40 C points themselves moved (band 8 at vcenter, 657.89 to 658.58 MHz at tt), which moved the fitted drift at tt by 0.11 points. At ff every sweep point is at -40 C, and band 0 at the low end of the control range, where the N = 12 loop locks, moved most: its gain at lock rose from 434.8 to 442.4 MHz/V, which moved N = 12 from 2.955 to 3.011 MHz and made it `bw_max_mhz`. N = 15, the narrowest, fell from 2.730 to 2.721 MHz. The fit was repeated with every -40 C ring run held to 10 ps to say which is right (see below). The jitter estimate at ff follows the lock vtune at N = 16, 0.9231 V before and 0.9221 V after. Every ramp stayed held with the same band and lock time, its vctrl extremes moved by up to 1.6 mV (the pump pulse puts about 10 mV of ripple on vctrl, whose sampled extremes move with the time points), and its worst edge error by up to 1.9 ps.
+At tt and ss the loop figures are unchanged, since the bandwidth is taken at the corner's temperature, where the cold points of the temperature term do not enter. The -40 C points themselves moved (band 8 at vcenter, 657.89 to 658.58 MHz at tt), which moved the fitted drift at tt by 0.11 points. At ff every sweep point is at -40 C, and band 0 at the low end of the control range, where the N = 12 loop locks, moved most: its gain at lock rose from 434.8 to 442.4 MHz/V, which moved N = 12 from 2.955 to 3.011 MHz and made it `bw_max_mhz`. N = 15, the narrowest, fell from 2.730 to 2.721 MHz. The fit was repeated with every -40 C ring run held to 10 ps, as a reference:
+
+| N at ff | W2 gain (MHz/V) | After | 10 ps | W2 bandwidth (MHz) | After | 10 ps |
+|---|---|---|---|---|---|---|
+| 12 | 434.82 | 442.41 | 443.35 | 2.9552 | 3.0106 | 3.0176 |
+| 13 | 410.48 | 415.59 | 417.72 | 2.7805 | 2.8167 | 2.8319 |
+| 14 | 404.62 | 405.45 | 408.23 | 2.7392 | 2.7451 | 2.7646 |
+| 15 | 403.29 | 401.96 | 405.41 | 2.7299 | 2.7206 | 2.7448 |
+| 16 | 437.35 | 436.80 | 439.59 | 2.9736 | 2.9696 | 2.9899 |
+
+The new `bw_max_mhz` is within 0.2 % of the reference, where W2's was 2 % low. Bands 1 and 2 still read their gain up to 0.9 % low at 25 ps, so `bw_min_mhz` at ff is 0.9 % below the reference (W2's was 0.5 % below), and the reference's `pm_min_deg` is 58.25. Both stay far inside their rows (1.5 to 4 MHz, 50 degrees). The jitter estimate at ff follows the lock vtune at N = 16, 0.9231 V before and 0.9221 V after. Every ramp stayed held with the same band and lock time, its vctrl extremes moved by up to 1.6 mV (the pump pulse puts about 10 mV of ripple on vctrl, whose sampled extremes move with the time points), and its worst edge error by up to 1.9 ps.
 
 ## Open
 The model bench at ff still reads 359 s against 350. Its remaining parts are the ramps (134 s), the fit (135 s) and the ISF runs (46 to 53 s at every corner), none of which has a lever left that keeps its run and its figures. The stage latches' slow convergence at -40 C belongs to `ring_vco` and would serve every transistor run of the ring at ff, including the loop bench's.
