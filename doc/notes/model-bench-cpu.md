@@ -36,10 +36,10 @@ Before is W2 for the totals and the runs above for the parts at ff. After is `si
 | model jitter estimate, ngspice | | 66 | | 60 | 82 | 76 |
 | model ramps, four runs | | 121.5 | | 128.5 | 167.6 | 133.6 |
 | model `bench_cpu_s` | 380 | 325 | 370 | 314 | 443 | 359 |
-| vco `bench_cpu_s` | 112 | 112 | 116 | 116 | 182 | 125 |
+| vco `bench_cpu_s` | 112 | 102 | 116 | 102 | 182 | 125 |
 | divider deck, user CPU | 62 | 68 | 56 | 67 | 86 (81 here) | 72.5 |
 
-The vco bench at tt and ss runs the same decks as before, so its figures and CPU are W2's. The divider's tt and ss after figures came from two decks run side by side with other helpers' jobs, and the same two decks repeated with `rusage` gave 49 s and 57 s for an identical 800 MHz run (24,073 points either way), so the machine's load moves a deck's CPU by up to 15 %. The lever itself is read from the point counts.
+The vco bench at tt and ss runs the same decks as before and printed W2's figures (`fmin_mhz` 377.81 and 274.57, `fmax_mhz` 1099.6 and 820.55, `overlap_pct` 81.129 and 75.702). The divider's tt and ss after figures came from two decks run side by side with other helpers' jobs, and the same two decks repeated with `rusage` gave 49 s and 57 s for an identical 800 MHz run (24,073 points either way), so the machine's load moves a deck's CPU by up to 15 %. The lever itself is read from the point counts.
 
 ## Figures
 Every judged row holds. The vco figures at ff against a reference with every run held to 10 ps:
