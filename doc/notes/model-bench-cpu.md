@@ -1,7 +1,7 @@
 # model, vco and divider: benches over their CPU budgets
 
 ## Case
-Run W2 (clean clone, commit b9be647) printed `bench_cpu_s` of 380, 370 and 443 s for the model bench at tt, ss and ff against 350 s, 182 s for the vco bench at ff against 150 s, and 259 s for the block decks at ff against 250 s, of which the divider deck took 86 s. The same benches run here at ff with `signoff sim` (schematic) took 432 s, 186 s and 81 s, one bench beside another.
+Run W of the README (`bash .ci/run` on a clean clone of commit b9be647) printed `bench_cpu_s` of 380, 370 and 443 s for the model bench at tt, ss and ff against 350 s, 182 s for the vco bench at ff against 150 s, and 259 s for the block decks at ff against 250 s, of which the divider deck took 86 s. The same benches run here at ff with `signoff sim` (schematic) took 432 s, 186 s and 81 s, one bench beside another.
 
 ## Where the CPU goes
 Each ngspice run was repeated from its own deck with `rusage all` after every analysis, which gives time points, rejected points and Newton iterations.
@@ -28,7 +28,7 @@ A ramp takes about 60 time points a reference cycle, 50 of them within 1 ns of t
 No run is shorter, no criterion or tolerance changed, and `.noise` still runs without KLU.
 
 ## CPU before and after
-Before is W2 for the totals and the runs above for the parts at ff. After is `signoff sim signoff/traclk.toml BENCH --corner C` on this branch, two benches at a time.
+Before is W for the totals and the runs above for the parts at ff. After is `signoff sim signoff/traclk.toml BENCH --corner C` on this branch, two benches at a time.
 
 | Bench and part | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -39,12 +39,12 @@ Before is W2 for the totals and the runs above for the parts at ff. After is `si
 | vco `bench_cpu_s` | 112 | 102 | 116 | 102 | 182 | 125 |
 | divider deck, user CPU | 62 | 68 | 56 | 67 | 86 (81 here) | 72.5 |
 
-The vco bench at tt and ss runs the same decks as before and printed W2's figures (`fmin_mhz` 377.81 and 274.57, `fmax_mhz` 1099.6 and 820.55, `overlap_pct` 81.129 and 75.702). The divider's tt and ss after figures came from two decks run side by side with other helpers' jobs, and the same two decks repeated with `rusage` gave 49 s and 57 s for an identical 800 MHz run (24,073 points either way), so the machine's load moves a deck's CPU by up to 15 %. The lever itself is read from the point counts.
+The vco bench at tt and ss runs the same decks as before and printed W's figures (`fmin_mhz` 377.81 and 274.57, `fmax_mhz` 1099.6 and 820.55, `overlap_pct` 81.129 and 75.702). The divider's tt and ss after figures came from two decks run side by side with other helpers' jobs, and the same two decks repeated with `rusage` gave 49 s and 57 s for an identical 800 MHz run (24,073 points either way), so the machine's load moves a deck's CPU by up to 15 %. The lever itself is read from the point counts.
 
 ## Figures
 Every judged row holds. The vco figures at ff against a reference with every run held to 10 ps:
 
-| Figure at ff | W2 | After | 10 ps reference |
+| Figure at ff | W | After | 10 ps reference |
 |---|---|---|---|
 | `fmin_mhz` | 547.78 | 547.90 | 548.37 |
 | `fmax_mhz` | 1559.95 | 1560.0 | 1562.86 |
@@ -57,9 +57,9 @@ Every judged row holds. The vco figures at ff against a reference with every run
 | `ring_mw` | 5.411 | 5.427 | 5.435 |
 | `buffers_mw` | 2.256 | 2.263 | 2.263 |
 
-`f_vtune0_mhz` moved by 0.13 %, towards the reference, and the rest by 0.03 % or less. Bands 8 and 15 keep their step, so `f_fixed_mhz` and `fmax_mhz` still read about 0.2 % below the reference, as they did in W2.
+`f_vtune0_mhz` moved by 0.13 %, towards the reference, and the rest by 0.03 % or less. Bands 8 and 15 keep their step, so `f_fixed_mhz` and `fmax_mhz` still read about 0.2 % below the reference, as they did in W.
 
-| Model figure | tt W2 | tt after | ss W2 | ss after | ff W2 | ff after |
+| Model figure | tt W | tt after | ss W | ss after | ff W | ff after |
 |---|---|---|---|---|---|---|
 | `bw_min_mhz` | 1.806 | 1.8059 | 1.502 | 1.5017 | 2.730 | 2.7206 |
 | `bw_max_mhz` | 2.554 | 2.5538 | 1.839 | 1.8389 | 2.974 | 3.0106 |
@@ -70,7 +70,7 @@ Every judged row holds. The vco figures at ff against a reference with every run
 
 At tt and ss the loop figures are unchanged, since the bandwidth is taken at the corner's temperature, where the cold points of the temperature term do not enter. The -40 C points themselves moved (band 8 at vcenter, 657.89 to 658.58 MHz at tt), which moved the fitted drift at tt by 0.11 points. At ff every sweep point is at -40 C, and band 0 at the low end of the control range, where the N = 12 loop locks, moved most: its gain at lock rose from 434.8 to 442.4 MHz/V, which moved N = 12 from 2.955 to 3.011 MHz and made it `bw_max_mhz`. N = 15, the narrowest, fell from 2.730 to 2.721 MHz. The fit was repeated with every -40 C ring run held to 10 ps, as a reference:
 
-| N at ff | W2 gain (MHz/V) | After | 10 ps | W2 bandwidth (MHz) | After | 10 ps |
+| N at ff | W gain (MHz/V) | After | 10 ps | W bandwidth (MHz) | After | 10 ps |
 |---|---|---|---|---|---|---|
 | 12 | 434.82 | 442.41 | 443.35 | 2.9552 | 3.0106 | 3.0176 |
 | 13 | 410.48 | 415.59 | 417.72 | 2.7805 | 2.8167 | 2.8319 |
@@ -78,7 +78,7 @@ At tt and ss the loop figures are unchanged, since the bandwidth is taken at the
 | 15 | 403.29 | 401.96 | 405.41 | 2.7299 | 2.7206 | 2.7448 |
 | 16 | 437.35 | 436.80 | 439.59 | 2.9736 | 2.9696 | 2.9899 |
 
-The new `bw_max_mhz` is within 0.2 % of the reference, where W2's was 2 % low. Bands 1 and 2 still read their gain up to 0.9 % low at 25 ps, so `bw_min_mhz` at ff is 0.9 % below the reference (W2's was 0.5 % below), and the reference's `pm_min_deg` is 58.25. Both stay far inside their rows (1.5 to 4 MHz, 50 degrees). The jitter estimate at ff follows the lock vtune at N = 16, 0.9231 V before and 0.9221 V after. Every ramp stayed held with the same band and lock time, its vctrl extremes moved by up to 1.6 mV (the pump pulse puts about 10 mV of ripple on vctrl, whose sampled extremes move with the time points), and its worst edge error by up to 1.9 ps.
+The new `bw_max_mhz` is within 0.2 % of the reference, where W's was 2 % low. Bands 1 and 2 still read their gain up to 0.9 % low at 25 ps, so `bw_min_mhz` at ff is 0.9 % below the reference (W's was 0.5 % below), and the reference's `pm_min_deg` is 58.25. Both stay far inside their rows (1.5 to 4 MHz, 50 degrees). The jitter estimate at ff follows the lock vtune at N = 16, 0.9231 V before and 0.9221 V after. Every ramp stayed held with the same band and lock time, its vctrl extremes moved by up to 1.6 mV (the pump pulse puts about 10 mV of ripple on vctrl, whose sampled extremes move with the time points), and its worst edge error by up to 1.9 ps.
 
 ## Open
 The model bench at ff still reads 359 s against 350. Its remaining parts are the ramps (134 s), the fit (135 s) and the ISF runs (46 to 53 s at every corner), none of which has a lever left that keeps its run and its figures. The stage latches' slow convergence at -40 C belongs to `ring_vco` and would serve every transistor run of the ring at ff, including the loop bench's.
