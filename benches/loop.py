@@ -54,6 +54,11 @@ SEARCH_FIRST_SETTLE = 30e-9
 SEARCH_TIME = 80e-9
 SEARCH_SETTLE = 10e-9
 SNAPSHOT_AFTER_FEEDBACK = 2e-9
+# the transistor runs start this far ahead of a feedback edge, which leaves the reference
+# sine its lead-in and the receiver's delay ahead of an edge 1 ns late
+RUN_LEAD = 6e-9
+# the comparator's clock input as the receiver sees it, matched at ss to 0.4 ps of reference edge
+COMPARATOR_CLOCK_LOAD = 8e-15
 STEP_CYCLES = 20
 SPE_CYCLES = 30
 PARTS = ("prelim", "search", "settle", "step", "spe")
@@ -179,7 +184,9 @@ def top_level(models, oscillator=None, idle_pump=False):
     `oscillator` (the ring's measured frequency against vtune and the feedback edge's
     crossings from measure.rising_edge_shape) the ring, buffers and divider become the
     fitted phase integrator. With `idle_pump` the pump's switches are tied off and the PFD
-    drives nothing, so the loop stays open with every other block in place."""
+    drives nothing, so the loop stays open with every other block in place. A window
+    comparator stand-in gets a capacitor in place of its clock input, so that the receiver's
+    edge keeps its delay and slope."""
     text = (ROOT / "spice/traclk.spice").read_text()
     lines = []
     for line in text.splitlines():
@@ -199,6 +206,8 @@ def top_level(models, oscillator=None, idle_pump=False):
         if name in models:
             fields[-1] += "_model"
         lines.append(" ".join(fields) if name else line)
+        if name == "window_comparator" and name in models:
+            lines.append(f"cclock_load {fields[2]} {fields[-2]} {COMPARATOR_CLOCK_LOAD:g}")
     return "\n".join(lines)
 
 
@@ -573,7 +582,8 @@ def search_point(env, models, band, code, vtune, index, previous):
     """Frequency of the ring in the open loop with every block on transistors and the
     filter floating at `vtune`. The run starts from the previous point's snapshot when there
     is one, and ends with a snapshot of its own taken just after a feedback edge, so the later
-    half of its window is what the next run starts from."""
+    half of its window is what the next run starts from. A second snapshot, RUN_LEAD ahead of
+    the last feedback edge, is what the step and static phase error runs start from."""
     vdd = env["vdd"]
     length, settle = (SEARCH_TIME, SEARCH_SETTLE) if previous else (SEARCH_FIRST, SEARCH_FIRST_SETTLE)
     wave, cpu = loop_run(env, models, band, code, filter_state(vtune), 1.0, length, f"lock_search{index}", None,
@@ -593,6 +603,10 @@ def search_point(env, models, band, code, vtune, index, previous):
         raise BenchError(f"lock search point {index}: fewer than two feedback edges")
     taken = int(np.searchsorted(time, feedback[-1] + SNAPSHOT_AFTER_FEEDBACK))
     following = feedback[-1] + (feedback[-1] - feedback[-2])
+    ahead = int(np.searchsorted(time, feedback[-1] - RUN_LEAD))
+    if time[ahead] <= settle:
+        raise BenchError(f"lock search point {index}: no feedback edge {RUN_LEAD * 1e9:g} ns after the "
+                         f"first {settle * 1e9:g} ns")
     inside = (time >= figures["first_edge"]) & (time <= figures["last_edge"])
     return {
         "vctrl": vtune,
@@ -600,6 +614,8 @@ def search_point(env, models, band, code, vtune, index, previous):
         **{name: figures[name] for name in ("frequency", "error_ppm", "uncertainty_ppm", "drift_ppm", "bound_ppm")},
         "first_feedback": float(following - time[taken]),
         "snapshot": snapshot(wave, taken),
+        "run_feedback": float(feedback[-1] - time[ahead]),
+        "run_snapshot": snapshot(wave, ahead),
         "edge": feedback_edge(wave, vdd, index),
         "cpu": cpu,
     }
@@ -683,10 +699,14 @@ def settling_run(env, models, band, code, values, edge, cycles):
     """Loop from the preset: the filter at the ladder's mid tap, pump code N, the searched
     band and the reference PRESET_LATE ahead of the feedback. The oscillator and divider
     are one phase integrator that follows the ring's measured curve at that band, with the
-    feedback edge of the transistor divider, so it starts off frequency and acquires."""
+    feedback edge of the transistor divider, so it starts off frequency and acquires.
+    The window comparator, whose outputs drive nothing in this deck and which took almost half
+    of the run's CPU, is its stand-in here. Its clock load stays on the receiver, and the
+    static phase error run has it on transistors again."""
     vdd = env["vdd"]
     vmid = preset_voltage(vdd)
     oscillator = {"curve": values["curve"], "edge": edge}
+    models = models | {"window_comparator"}
     free, _ = loop_run(env, models, band, code, filter_state(vmid), 1.0, 30e-9, "settle_free", None, oscillator)
     nodes = state_nodes(free)
     start = reference_start(first_feedback(free, vdd), PRESET_LATE, values["delay"])
@@ -736,10 +756,10 @@ def pump_directions(wave, times, errors):
 def step_run(env, models, band, code, lock, delay):
     """Every block on transistors from the lock voltage, feedback FEEDBACK_LATE late."""
     vdd = env["vdd"]
-    start = reference_start(lock["first_feedback"], FEEDBACK_LATE, delay)
-    stop = lock["first_feedback"] + (STEP_CYCLES - 1) * PERIOD + 3e-9
+    start = reference_start(lock["run_feedback"], FEEDBACK_LATE, delay)
+    stop = lock["run_feedback"] + (STEP_CYCLES - 1) * PERIOD + 3e-9
     wave, cpu = loop_run(env, models, band, code, filter_state(lock["vctrl"]), start, stop, "step",
-                         ["v(ref)", "v(fb)", "v(ck0)", "v(xtraclk.vctrl)"], snapshot=lock["snapshot"])
+                         ["v(ref)", "v(fb)", "v(ck0)", "v(xtraclk.vctrl)"], snapshot=lock["run_snapshot"])
     reference, feedback, times, errors = edges_and_errors(wave, vdd)
     if len(errors) < STEP_CYCLES:
         raise BenchError(f"step run: {len(errors)} comparisons, {STEP_CYCLES} needed")
@@ -768,10 +788,10 @@ def spe_run(env, models, band, code, lock, delay, settle, fitted):
     vdd = env["vdd"]
     shift = lock["vctrl"] - fitted
     state = {name: fitted + offset + shift for name, offset in settle["offsets"].items()}
-    carried = {**lock["snapshot"], **settle["state"]}
+    carried = {**lock["run_snapshot"], **settle["state"]}
     carried["xtraclk.vrep"] += shift
-    start = reference_start(lock["first_feedback"], settle["final_error"], delay)
-    stop = lock["first_feedback"] + SPE_CYCLES * PERIOD + 3e-9
+    start = reference_start(lock["run_feedback"], settle["final_error"], delay)
+    stop = lock["run_feedback"] + SPE_CYCLES * PERIOD + 3e-9
     wave, cpu = loop_run(env, models, band, code, state, start, stop, "spe",
                          ["v(ref)", "v(fb)", "v(xtraclk.vctrl)", "i(vdd)"], snapshot=carried)
     reference, feedback, times, errors = edges_and_errors(wave, vdd)
@@ -794,10 +814,9 @@ def spe_run(env, models, band, code, lock, delay, settle, fitted):
     }
 
 
-def model_response(env, band):
-    """Phase errors of the loop model from the same start as the step run, fitted to the
-    cells at this corner in its own folder, or None with the reason when the model fails."""
-    from traclk import model_loop
+def model_fit(env):
+    """The loop model's own fit to the cells at this corner, in its own folder, or None with
+    the reason when it fails."""
     from traclk.block_fit import block_fit
 
     folder = env["folder"] / "model"
@@ -807,11 +826,27 @@ def model_response(env, band):
     # figures of the same bench
     try:
         fit, _, _ = block_fit({**env, "folder": folder})
-        errors = model_loop.step_response(fit, folder, band, RATIO, offset=FEEDBACK_LATE, cycles=STEP_CYCLES)
+    except Exception as failure:
+        return {"fit": None, "reason": f"the loop model failed ({type(failure).__name__}: {failure})",
+                "wall": time.monotonic() - began}
+    return {"fit": fit, "reason": "", "wall": time.monotonic() - began}
+
+
+def model_response(env, band, fitted):
+    """Phase errors of the loop model from the same start as the step run, or None with the
+    reason when the model fails."""
+    from traclk import model_loop
+
+    if fitted["fit"] is None:
+        return {"errors": None, "reason": fitted["reason"], "wall": fitted["wall"]}
+    began = time.monotonic()
+    try:
+        errors = model_loop.step_response(fitted["fit"], env["folder"] / "model", band, RATIO,
+                                          offset=FEEDBACK_LATE, cycles=STEP_CYCLES)
     except Exception as failure:
         return {"errors": None, "reason": f"the loop model failed ({type(failure).__name__}: {failure})",
-                "wall": time.monotonic() - began}
-    return {"errors": np.asarray(errors), "reason": "", "wall": time.monotonic() - began}
+                "wall": fitted["wall"] + time.monotonic() - began}
+    return {"errors": np.asarray(errors), "reason": "", "wall": fitted["wall"] + time.monotonic() - began}
 
 
 def save(env, name, values):
@@ -829,24 +864,29 @@ def figure(name, value, digits=2):
     print(f"{name} = {value:.{digits}f}")
 
 
-def pfd_current(env, models):
+def pfd_current(env, models, fitted=None):
     """The pump's current through the PFD at code N: the charge per second of offset that
-    the model's fit measures at code 16, scaled to N."""
+    the model's fit measures at code 16, scaled to N. It is taken from the fit in `fitted`
+    when that has one, and measured with the fit's own run otherwise."""
     from traclk import block_fit
 
-    folder = env["folder"] / "pump_gain"
-    folder.mkdir(exist_ok=True)
     if models & {"pfd", "charge_pump", "bias"}:
         raise BenchError("the pump's gain through the PFD needs the pfd, pump and bias on transistors")
+    if fitted is not None and fitted["fit"] is not None:
+        return fitted["fit"]["pump"]["gain"] * RATIO / fitted["fit"]["pump"]["code"]
+    folder = env["folder"] / "pump_gain"
+    folder.mkdir(exist_ok=True)
     try:
         return block_fit.pump_gain({**env, "folder": folder}) * RATIO / block_fit.PUMP_CODES[-1]
     except block_fit.BlockFitError as error:
         raise BenchError(str(error)) from None
 
 
-def prelim(env, models, pool):
+def prelim(env, models, pool, gain=True):
+    """Band, ring curve, pump and filter figures and the receiver's delay, and the pump's
+    gain through the PFD unless `gain` is false, when the model's fit gives it."""
     code = RATIO
-    gain_job = pool.submit(pfd_current, env, models)
+    gain_job = pool.submit(pfd_current, env, models) if gain else None
     band, at_preset = preset_band(env, models)
     curve_job = pool.submit(ring_curve, env, models, band, at_preset)
     pump_job = pool.submit(pump_measurement, env, models, code)
@@ -855,7 +895,8 @@ def prelim(env, models, pool):
     delay = receiver_delay(env, models, band, code, lock, {"curve": curve})
     return {"band": band, "code": code, "curve": curve, "preset_hz": at_preset, "gain": gain, "slope": slope,
             "lock_vtune": lock, "lock_gain": curve_gain(curve, lock), "current": abs(current),
-            "pfd_current": gain_job.result(), "resistance": resistance, "capacitance": capacitance, "delay": delay}
+            "pfd_current": gain_job.result() if gain_job else None, "resistance": resistance,
+            "capacitance": capacitance, "delay": delay}
 
 
 def linear_model(values):
@@ -969,19 +1010,25 @@ def report(lock, settle, step, spe):
 
 def whole_bench(env, models):
     began = time.monotonic()
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        values = prelim(env, models, pool)
+    # at most three ngspice runs at once: the model's fit beside the prelim's two, then the
+    # search and step run, the settling and static phase error runs, and the model
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        fit_job = pool.submit(model_fit, env)
+        values = prelim(env, models, pool, gain=False)
         prelim_cpu = CPU["seconds"]
         band, code = values["band"], values["code"]
         values["vdd"] = env["vdd"]
+
+        first = Future()
+        search_job = pool.submit(lock_search, env, models, band, code, values["lock_vtune"], values["slope"], first)
+
+        # the settling plan takes the pump's gain from the model's fit, which measures it
+        # with the same run as the prelim would
+        fitted = fit_job.result()
+        values["pfd_current"] = pfd_current(env, models, fitted)
         print_prelim(values)
         cycles = settle_plan(values)
         sys.stdout.flush()
-
-        # search then step run, settling run from the search's first point then static phase
-        # error run, and the model
-        first = Future()
-        search_job = pool.submit(lock_search, env, models, band, code, values["lock_vtune"], values["slope"], first)
 
         def settle_after_first_point():
             try:
@@ -991,7 +1038,7 @@ def whole_bench(env, models):
             return settling_run(env, models, band, code, values, point["edge"], cycles)
 
         settle_job = pool.submit(settle_after_first_point)
-        model_job = pool.submit(model_response, env, band)
+        model_job = pool.submit(model_response, env, band, fitted)
 
         def after_search():
             lock, _ = search_job.result()
@@ -1041,7 +1088,7 @@ def one_part(env, models, part):
     elif part == "step":
         lock = load(env, "search")["lock"]
         step = step_run(env, models, band, code, lock, values["delay"])
-        judge_and_print_step(step, model_response(env, band), values)
+        judge_and_print_step(step, model_response(env, band, model_fit(env)), values)
     elif part == "spe":
         lock = load(env, "search")["lock"]
         spe = spe_run(env, models, band, code, lock, values["delay"], load(env, "settle"), values["lock_vtune"])

@@ -128,3 +128,19 @@ def test_curve_points_bracket_the_expected_lock_voltage():
 def test_curve_points_stay_inside_the_control_range():
     tunes = bench.curve_tunes(0.875, bench.TARGET_HZ / 1.5)
     assert max(tunes) <= bench.CONTROL_RANGE[1] + 1e-12
+
+
+def test_comparator_stand_in_keeps_its_clock_load():
+    text = bench.top_level({"window_comparator"}, {"curve": CURVE, "edge": None})
+    lines = text.splitlines()
+    comparator = next(index for index, line in enumerate(lines) if line.startswith("xcomparator"))
+    assert lines[comparator].endswith(" window_comparator_model")
+    assert lines[comparator + 1].split() == ["cclock_load", "ref", "vss", f"{bench.COMPARATOR_CLOCK_LOAD:g}"]
+    assert "cclock_load" not in bench.top_level(set(), {"curve": CURVE, "edge": None})
+
+
+def test_pump_gain_through_the_pfd_from_the_model_fit():
+    fitted = {"fit": {"pump": {"gain": 32e-6, "code": 16}}, "reason": "", "wall": 0.0}
+    assert bench.pfd_current({"folder": None}, set(), fitted) == pytest.approx(32e-6 * bench.RATIO / 16)
+    with pytest.raises(bench.BenchError):
+        bench.pfd_current({"folder": None}, {"charge_pump"}, fitted)
