@@ -340,17 +340,20 @@ def loop_lines(env, models, band, code, state, start, oscillator=None, idle_pump
     ]
 
 
-def write_deck(env, name, title, lines, analysis, vectors, models, behavioural=False, data_command=True):
-    """A deck that writes `vectors` with wrdata, or every vector to a binary raw file when
-    `vectors` is None. Without `data_command` the analysis writes its own files."""
+def write_deck(env, name, title, lines, analysis, vectors, models, behavioural=False, data_command=True,
+               raw=False):
+    """A deck that writes `vectors` with wrdata, or to a binary raw file with `raw`, or every
+    vector to a raw file when `vectors` is None. Without `data_command` the analysis writes
+    its own files."""
     folder = env["folder"]
     deck = folder / f"{name}.sp"
-    data = folder / f"{name}.{'raw' if vectors is None else 'txt'}"
+    raw = raw or vectors is None
+    data = folder / f"{name}.{'raw' if raw else 'txt'}"
     data.unlink(missing_ok=True)
     includes = [f".include {env['header']}", f".include {env['netlist']}"]
     if models or behavioural:
         includes.append(f".include {ROOT / 'model/blocks.spice'}")
-    if vectors is None:
+    if raw:
         output = [f"write {data}"]
     else:
         output = [f"wrdata {data} {' '.join(vectors)}"] if data_command else []
@@ -528,12 +531,12 @@ def pump_measurement(env, models, code):
 
 
 def loop_run(env, models, band, code, state, start, stop, name, vectors, oscillator=None, idle_pump=False,
-             snapshot=None):
+             snapshot=None, raw=False):
     deck, data = write_deck(env, name, "traclk loop",
                             loop_lines(env, models, band, code, state, start, oscillator, idle_pump, snapshot),
-                            f"tran {STEP} {stop} 0 {STEP}", vectors, models, behavioural=bool(oscillator))
+                            f"tran {STEP} {stop} 0 {STEP}", vectors, models, behavioural=bool(oscillator), raw=raw)
     cpu = run(deck, 4 * 3600)
-    if vectors is None:
+    if vectors is None or raw:
         wave = read_raw(data)
         # the raw file of a whole loop holds some hundred megabytes
         data.unlink()
@@ -712,7 +715,10 @@ def settling_run(env, models, band, code, values, edge, cycles):
     start = reference_start(first_feedback(free, vdd), PRESET_LATE, values["delay"])
     stop = first_feedback(free, vdd) - PRESET_LATE + (cycles - 1) * PERIOD + 3e-9
     vectors = ["v(ref)", "v(fb)", *(f"v({node})" for node in FILTER_NODES.values()), *(f"v({node})" for node in nodes)]
-    wave, cpu = loop_run(env, models, band, code, filter_state(vmid), start, stop, "settle", vectors, oscillator)
+    # some hundred vectors over every point of the run, which as text took 730 MB at ss and
+    # 13 s of CPU to read
+    wave, cpu = loop_run(env, models, band, code, filter_state(vmid), start, stop, "settle", vectors, oscillator,
+                         raw=True)
     reference, feedback, times, errors = edges_and_errors(wave, vdd)
     np.savetxt(env["folder"] / "settle_edges.txt", np.column_stack((times, errors)), header="reference_s error_s")
     if len(errors) < cycles - 1:

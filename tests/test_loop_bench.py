@@ -144,3 +144,11 @@ def test_pump_gain_through_the_pfd_from_the_model_fit():
     assert bench.pfd_current({"folder": None}, set(), fitted) == pytest.approx(32e-6 * bench.RATIO / 16)
     with pytest.raises(bench.BenchError):
         bench.pfd_current({"folder": None}, {"charge_pump"}, fitted)
+
+
+def test_raw_output_keeps_the_named_vectors(tmp_path):
+    env = {"folder": tmp_path, "header": "header.spice", "netlist": "cells.spice"}
+    deck, data = bench.write_deck(env, "settle", "title", [], "tran 1p 1n", ["v(ref)", "v(fb)"], set(), raw=True)
+    text = deck.read_text()
+    assert data.suffix == ".raw"
+    assert ".save v(ref) v(fb)" in text and f"write {data}" in text and "wrdata" not in text
