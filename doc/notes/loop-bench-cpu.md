@@ -1,10 +1,10 @@
 # loop: the bench over its CPU budget
 
 ## Case
-The loop bench is budgeted 2,300 s of CPU a corner, and its chain (prelim, then the longer of the lock search and the feedback edge with the settling run, then the static phase error run) 1,800 s. Run W2 (clean-clone CI run of b9be647, N = 16, 10 ps step) printed `bench_cpu_s` 2,417, 2,643 and 2,391 s at tt, ss and ff, and its chain at ss came to 1,947 s.
+The loop bench is budgeted 2,300 s of CPU a corner, and its chain (prelim, then the longer of the lock search and the feedback edge with the settling run, then the static phase error run) 1,800 s. Run W of the README (`bash .ci/run` on a clean clone of b9be647, N = 16, 10 ps step) printed `bench_cpu_s` 2,417, 2,643 and 2,391 s at tt, ss and ff, and its chain at ss came to 1,947 s.
 
 ## Where the time goes
-Every run of the bench holds its 10 ps largest step from start to end. The cut decks below were copied from run W2 at ss and run alone (`ngspice -b` with `rusage all`, schematic):
+Every run of the bench holds its 10 ps largest step from start to end. The cut decks below were copied from run W at ss and run alone (`ngspice -b` with `rusage all`, schematic):
 
 | Deck | Time points | Rejected | Newton iterations a point | CPU | Device load |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The prelim no longer measures the pump's gain through the PFD in a run of its ow
 ## Result
 The runs below are `signoff sim signoff/traclk.toml loop --corner C` on the schematic, on a machine shared with other work. Run R1 is 8fb8690 (every change but the raw file), tt with ss and then ff, and run B reran b9be647 at ss beside R1's ff. Run R2 adds the raw file (the bench as committed) and ran at ss alone. It gave the same figures as R1. CPU is the bench's own `*_cpu_s` in seconds, "rest" is the bench's total less its parts (the model's fit and step response, the pump gain run where there is one, the settling run's short free run and the bench's Python), and the chain is prelim + the longer of (search) and (first search point + settling run) + static phase error run.
 
-| Part | W2 tt | W2 ss | W2 ff | B ss | R1 tt | R1 ss | R1 ff | R2 ss |
+| Part | W tt | W ss | W ff | B ss | R1 tt | R1 ss | R1 ff | R2 ss |
 |---|---|---|---|---|---|---|---|---|
 | Prelim | 154 | 168 | 184 | 171 | 138 | 155 | 173 | 147 |
 | Lock search | 264 | 132 | 143 | 153 | 227 | 117 | 149 | 111 |
@@ -42,7 +42,7 @@ The runs below are `signoff sim signoff/traclk.toml loop --corner C` on the sche
 | `bench_cpu_s` | 2,417 | 2,643 | 2,391 | 2,169 | 1,864 | 1,893 | 2,120 | 1,706 |
 | Chain | 1,566 | 1,947 | 1,594 | 1,559 | 1,157 | 1,391 | 1,390 | 1,238 |
 
-| Figure | W2 tt | W2 ss | W2 ff | B ss | R1 tt | R1 ss | R1 ff | R2 ss |
+| Figure | W tt | W ss | W ff | B ss | R1 tt | R1 ss | R1 ff | R2 ss |
 |---|---|---|---|---|---|---|---|---|
 | `locked` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | `phase_error_ps` | 8.51 | 6.14 | 2.26 | 6.14 | 8.11 | 6.29 | 2.35 | 6.29 |
@@ -53,7 +53,7 @@ The runs below are `signoff sim signoff/traclk.toml loop --corner C` on the sche
 | `lock_points` | 2 | 1 | 1 | 1 | 2 | 1 | 1 | 1 |
 | `settle_phase_error_signed_ps` | 7.57 | 7.08 | -2.15 | 7.08 | 7.89 | 7.76 | -1.99 | 7.76 |
 
-Run B gave W2's figures exactly, but its parts read from 35 % less (static phase error run) to 16 % more (search) CPU than W2's, so a single run's CPU moves by that much with the machine's load. The changed runs were therefore also measured in pairs, started together from the decks of runs B and R1 at ss and run alone (`ngspice -b`):
+Run B gave W's figures exactly, but its parts read from 35 % less (static phase error run) to 16 % more (search) CPU than W's, so a single run's CPU moves by that much with the machine's load. The changed runs were therefore also measured in pairs, started together from the decks of runs B and R1 at ss and run alone (`ngspice -b`):
 
 | Deck pair at ss | Before | After |
 |---|---|---|
@@ -61,6 +61,6 @@ Run B gave W2's figures exactly, but its parts read from 35 % less (static phase
 | Settling run with the stand-in, text against raw output | 412.9 s | 403.5 s |
 | Step run, 401 ns from the snapshot after the edge against 389 ns from the one ahead of it | 304.2 s | 314.9 s |
 
-The settling run takes 28 % less CPU with the comparator's stand-in, and the raw file saves 9 s of ngspice besides the bench's 12 s of Python. The step run's 3 % fewer points are inside the spread of a pair. Scaled from W2's parts by these pairs and less the pump gain run, W2's machine would give about 2,240, 2,360 and 2,240 s at tt, ss and ff, and a chain of about 1,700 s at ss. Scaled the same way from run B, ss gives about 1,930 s. The chain is inside its budget either way, but the total at ss is inside its 2,300 s only when the machine is less loaded than in W2.
+The settling run takes 28 % less CPU with the comparator's stand-in, and the raw file saves 9 s of ngspice besides the bench's 12 s of Python. The step run's 3 % fewer points are inside the spread of a pair. Scaled from W's parts by these pairs and less the pump gain run, W's machine would give about 2,240, 2,360 and 2,240 s at tt, ss and ff, and a chain of about 1,700 s at ss. Scaled the same way from run B, ss gives about 1,930 s. The chain is inside its budget either way, but the total at ss is inside its 2,300 s only when the machine is less loaded than in W.
 
 The settling run now ends 0.2 to 0.7 ps later than with the comparator on transistors, and the static phase error run starts from there. At tt the old run rose by 1.2 ps over its first ten cycles and still fell by 0.03 ps a cycle at its end, and the new one moved by under 0.4 ps and held 8.08 to 8.09 ps over its last eight cycles. The largest move of `phase_error_ps` is therefore at tt (0.40 ps), and every drift stays under 0.2 ps against the 2 ps allowed.
