@@ -10,9 +10,17 @@ sys.path.insert(0, str(ROOT))
 
 from traclk import spur  # noqa: E402
 
-POINTS = (("0p55", "lock_low.txt"), ("0p875", "lock_mid.txt"), ("1p20", "lock_high.txt"))
-SETTLE = 2
-CYCLES = 4
+# name, file and the cycles of settling before the averaged ones; each run in
+# benches/blocks/pump.sp lasts just past its window. From the operating point, vrep's offset
+# from vctrl settles within three cycles at 0.55 and 0.875 V and more slowly at 1.20 V; with
+# these windows every error is within 0.26 ps of a settled run's at the same step control,
+# over the corners and the 20 samples (doc/notes/charge_pump-lock-bench-cpu.md).
+POINTS = (("0p55", "lock_low.txt", 3), ("0p875", "lock_mid.txt", 3), ("1p20", "lock_high.txt", 5))
+# the late run's charge rises for five cycles (seven at ss); cycles three and four give the
+# gain within 0.2 % of a settled run's at tt and 2.6 % low at ss, where the errors are smaller
+LATE = ("lock_late.txt", 3)
+# at reltol 2e-5 single cycles agree within about 0.01 fC, so two cycles make the mean
+CYCLES = 2
 
 
 def main():
@@ -29,8 +37,8 @@ def main():
         if kvco is None:
             raise ValueError(f"{folder / 'ring.txt'}: no kvco_hz_per_v")
 
-    runs = {name: spur.lock_run(folder / file, SETTLE, CYCLES) for name, file in POINTS}
-    late = spur.lock_run(folder / "lock_late.txt", SETTLE, CYCLES)
+    runs = {name: spur.lock_run(folder / file, settle, CYCLES) for name, file, settle in POINTS}
+    late = spur.lock_run(folder / LATE[0], LATE[1], CYCLES)
     for run in (*runs.values(), late):
         spur.check_settled(run.charges)
 
@@ -42,7 +50,7 @@ def main():
     if kvco is not None:
         figures.append(("kvco_mhz_per_v", kvco / 1e6))
     errors, spurs = [], []
-    for name, _ in POINTS:
+    for name, _, _ in POINTS:
         run = runs[name]
         # the bench's own driver skew at the pfd inputs is part of the edge times there
         error = spur.implied_error(run.charge, gain) + run.skew

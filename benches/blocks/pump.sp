@@ -2,19 +2,18 @@ charge pump in lock, driven by the pfd, with the ring's gain for the reference s
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The net charge is a tenth of each pulse's charge, so the default reltol of 1e-3 leaves it
-* wrong by up to 0.8 fC. At 1e-4, step limits of 100, 50 and 20 ps agree within 0.02 fC.
-.option reltol=1e-4
+* The net charge is a tenth of each pulse's charge, so it needs each pulse to about 0.1 %.
+* The time step is set by the truncation error, which ngspice takes relative to each
+* capacitor's whole charge, and the filter and the pump's large devices hold picocoulombs: at
+* reltol 1e-4 the net charge was up to 0.1 fC (4.7 ps) off, whatever the step limit. At 2e-5
+* it is within 0.01 fC of runs at 1e-5 and 1e-6 (doc/notes/charge_pump-lock-bench-cpu.md),
+* and a step limit of 1 ns, which only the quiet part of a cycle reaches, does not move it.
+.option reltol=2e-5
 .options klu
 
-* point: vctrl at 1.8 V, scaled with the supply
-* late: feedback delay of the pump gain run
 * mode 0 locks the pfd and pump with the ring held off, mode 1 runs the ring from a tune source
-.param point = 0.875
-.param late = 0
 .param mode = 0
 .param scale = {vdd / 1.8}
-.param vstart = {point * scale}
 .param clock = {vdd * (1 - mode)}
 
 .subckt pump_tb_inv a y vdd vss
@@ -30,7 +29,8 @@ vbuffers vddbuffers 0 {vdd}
 
 * reference and feedback at 50 MHz with equal edges, each through two inverters
 vref ref_src 0 pulse(0 {clock} 10n 100p 100p 9.9n 20n)
-vfb fb_src 0 pulse(0 {clock} {10n + late} 100p 100p 9.9n 20n)
+* the pump gain run moves the feedback edge by an alter of this source
+vfb fb_src 0 pulse(0 {clock} 10n 100p 100p 9.9n 20n)
 rref ref_src ref_in 1k
 rfb fb_src fb_in 1k
 xref1 ref_in ref_mid vdd 0 pump_tb_inv
@@ -56,7 +56,16 @@ xpump up upb dn dnb code4 code3 code2 code1 code0 preset vmid ibias_pump pumpout
 * pump current into the filter
 vcharge pumpout vctrl 0
 xfilter vctrl vtune 0 loop_filter
-.ic v(vctrl)={vstart} v(xfilter.zero)={vstart} v(vtune)={vstart}
+
+* filter start: in the operating point a source holds vctrl, and so the filter's zero and
+* vtune, at the lock point; the switch opens in the transient's first picosecond. Each lock
+* run sets the point by an alter of vstart, so the runs share one parse of the deck. In mode
+* 1 vtune sits at the tune source's voltage in the operating point; the .ic this replaces held
+* it at 0.875 V, and the ring's gain, read within ten cycles of the start, came out 8 % low.
+vstart start 0 {0.875 * scale}
+vhold hold 0 pulse(1 0 0 1p 1p 1 2)
+shold start vctrl hold 0 filter_hold
+.model filter_hold sw vt=0.5 vh=0 ron=1 roff=1e15
 
 * pfd idle in the operating point; in some mismatch samples the operating point otherwise
 * held dn asserted and vrep 170 mV off, which took over 100 ns to clear
@@ -64,7 +73,7 @@ xfilter vctrl vtune 0 loop_filter
 
 * the ring is the filter's load; in mode 1 a source drives vtune through 1 ohm, in mode 0
 * the resistor is open
-vtunedrive tunedrive 0 {vstart}
+vtunedrive tunedrive 0 {0.875 * scale}
 rtunedrive tunedrive vtune {1 + 1e15 * (1 - mode)}
 ven en 0 {vdd * mode}
 vband3 band3 0 0
@@ -138,34 +147,39 @@ let kvco = 0
 let tstep = 0
 let tstop = 0
 
-* lock runs, six cycles each, the last four averaged by benches/pump_post.py
-alterparam point = 0.55
-reset
-tran 5p 130n 0 100p
+* lock runs from their operating points, each as long as its window in benches/pump_post.py
+* needs: after the first edge at 10 ns, three cycles of settling and two averaged at 0.55 V
+* and 0.875 V, five and two at 1.20 V, where the replica buffer is slower and vrep's offset
+* from vctrl moves for longer
+let vddv = @vsupply[dc]
+let lockpoint = 0.55 * vddv / 1.8
+alter vstart dc = $&lockpoint
+tran 5p 106n 0 1n
 wrdata lock_low.txt i(vcharge) v(vctrl) v(vrep) v(vtune) v(ref) v(fb)
 
-alterparam point = 0.875
-reset
-tran 5p 130n 0 100p
+let lockpoint = 0.875 * vddv / 1.8
+alter vstart dc = $&lockpoint
+tran 5p 106n 0 1n
 wrdata lock_mid.txt i(vcharge) v(vctrl) v(vrep) v(vtune) v(ref) v(fb)
 
-alterparam point = 1.20
-reset
-tran 5p 130n 0 100p
+let lockpoint = 1.20 * vddv / 1.8
+alter vstart dc = $&lockpoint
+tran 5p 146n 0 1n
 wrdata lock_high.txt i(vcharge) v(vctrl) v(vrep) v(vtune) v(ref) v(fb)
 
-* pump gain at mid, feedback 0.2 ns late
-alterparam point = 0.875
-alterparam late = 0.2e-9
-reset
-tran 5p 130n 0 100p
+* pump gain at mid, feedback 0.2 ns late; its charge rises for five cycles as vctrl starts
+* to ramp (seven at ss), and cycles three and four give it within 0.2 % of a settled run's at
+* tt and 2.6 % at ss
+let lockpoint = 0.875 * vddv / 1.8
+alter vstart dc = $&lockpoint
+alter @vfb[pulse] = [ 0 $&vddv 10.2e-9 100e-12 100e-12 9.9e-9 20e-9 ]
+tran 5p 106n 0 1n
 wrdata lock_late.txt i(vcharge) v(vctrl) v(vrep) v(vtune) v(ref) v(fb)
 
 * ring from the tune source, clocks stopped; a mismatch sample skips it, since its gain
 * serves only the spur, which no sample judges
 let sample = @vsample[dc]
 if sample lt 0.5
-  alterparam late = 0
   alterparam mode = 1
   reset
   option reltol=1e-3

@@ -8,3 +8,5 @@ Each pulse carries about 5 fC and the net charge is a tenth of that, so it needs
 
 ## Fix
 The deck sets reltol to 1e-4. With it a 50 ps and a 20 ps step limit agree within 0.01 fC at ss, and 100 ps and 50 ps within 0.013 fC at tt, so the lock runs use 100 ps. The window of whole cycles starts a quarter period before a rising edge, clear of both clock edges, and the figures are the mean of four cycles after two. The settling check accepts a spread of 0.3 fC plus 10 % between cycles, which the scatter stays within and a run still recovering from its start does not. The ring runs go back to reltol 1e-3.
+
+Later, reltol 1e-4 itself turned out to be unconverged: runs at 1e-5 and 1e-6 put the net charge at tt and 0.55 V at -0.207 fC against -0.102, whatever the step limit, and the bench moved to 2e-5 with shorter windows (`charge_pump-lock-bench-cpu.md`).
