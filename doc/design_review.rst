@@ -377,8 +377,10 @@ and a clean-clone CI run, with short block runs where a finding needed one.
        fewer runs in each search, and a CPU budget for every bench measured around a
        clean-clone CI run. The decoder in the logic and the plate holds belong to the
        ring's layout work.
-     - The README's CPU table from run W; the graded bank's cost is measured when the
-       ring is drawn.
+     - The README's CPU tables from runs W and X, with the paired runs of
+       ``doc/notes/loop-bench-cpu.md``, ``model-bench-cpu.md`` and
+       ``charge_pump-lock-bench-cpu.md``; the budgets still missed stand in
+       ``signoff/pending``. The graded bank's cost is measured when the ring is drawn.
    * - D9
      - At ff five chained search points read periods 60 ppm apart at nearly one vctrl, and
        the static phase error run alternated by about 4 ps.
@@ -433,7 +435,8 @@ linear sampled model of the loop at the plan's values and the project's measured
      - the budget is fiction
      - The loop bench has 2,300 s a corner and its chain 1,800 s; every line is set from a
        measured run.
-     - The README's CPU table from run W.
+     - The README's CPU tables from runs W and X; the loop bench at ss is still about 60 s
+       over its 2,300 s (``signoff/pending``).
    * - E3
      - The transistor loop settled 8 to 12 ps from the behavioural run's offset, which the
        2 ps rule over cycles 1 to 20 can't accept.

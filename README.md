@@ -29,88 +29,124 @@ and its loss, restarts a stalled ring and watches the drift taps.
 ## Results
 
 Every figure is from the schematics with estimated wire loads (schematic), or from the loop
-model fitted to them (model). No layout is extracted in these runs. Only a `signoff run`
-whose last line reads SIGNOFF PASS is signed off; run T ended in SIGNOFF FAIL only because
-`signoff/pending` still listed the static phase error row, which it met at every corner, and
-that row has since been taken off the list, so the same run now ends in SIGNOFF OPEN. Rows
-marked (project) are the project's own; the others are the specification's.
+model fitted to them (model), in run X, a `bash .ci/run` on a clean clone of commit 64eceaa
+that ended in SIGNOFF OPEN: every row was met, and only the three rows of the logic's
+OpenROAD flow, which is not built yet, stood open on `signoff/pending`. The pump bench's
+rows are from run P, made on the next commit, which corrected that bench's accuracy
+(`doc/notes/charge_pump-lock-bench-cpu.md`). No layout is
+extracted in these runs. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
+off. Rows marked (project) are the project's own; the others are the specification's.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| `vco_low_end` | `vco.fmin_mhz` | at most 600 MHz | 385.6 | 279.5 | 560.5 | schematic |
-| `vco_high_end` | `vco.fmax_mhz` | at least 800 MHz | 1142.7 | 850.4 | 1625.8 | schematic |
-| `band_overlap` | `vco.overlap_pct` | at least 15 % | 80.4 | 75.0 | 84.8 | schematic |
-| `lock_typical`, `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | schematic (the specification's two runs) |
-| `static_phase_error` | `loop.phase_error_ps` | at most 40 ps | 10.74 | 5.41 | 1.73 | schematic, accepted with drifts of 0.93, 1.65 and 1.38 ps against 2 ps |
-| `power` | `loop.power_mw` | at most 20 mW, tt | 7.02 | 5.71 | 9.02 | schematic |
-| `model_agreement` | `loop.step_error_pct` | at most 20 % | 3.6 | 4.3 | 2.7 | schematic and model |
-| `bandwidth_low` | `model.bw_min_mhz` | at least 1.5 MHz | 1.93 | 1.75 | 2.86 | model |
-| `bandwidth_high` | `model.bw_max_mhz` | at most 4 MHz | 2.31 | 2.09 | 3.15 | model |
-| `phase_margin` | `model.pm_min_deg` | at least 50 deg | 60.4 | 63.0 | 58.4 | model |
-| `jitter` | `model.jitter_ps`, an estimate from `.noise` and the ISF | at most 10 ps, tt | 3.81 | 4.29 | 3.51 | model and schematic |
+| `vco_low_end` | `vco.fmin_mhz` | at most 600 MHz | 377.8 | 274.6 | 547.9 | schematic |
+| `vco_high_end` | `vco.fmax_mhz` | at least 800 MHz | 1099.6 | 820.5 | 1560.0 | schematic |
+| `band_overlap` | `vco.overlap_pct` | at least 15 % | 81.1 | 75.7 | 85.3 | schematic |
+| `lock_typical`, `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | schematic, from the preset (below) |
+| `static_phase_error` | `loop.phase_error_ps` | at most 40 ps | 8.11 | 6.29 | 2.35 | schematic, accepted with drifts of -0.19, 0.06 and 0.10 ps against 2 ps |
+| `power` | `loop.power_mw` | at most 20 mW, tt | 7.16 | 6.09 | 9.23 | schematic |
+| `model_agreement` | `loop.step_error_pct` | at most 20 % | 4.5 | 4.4 | 2.8 | schematic and model |
+| `bandwidth_low` | `model.bw_min_mhz` | at least 1.5 MHz | 1.81 | 1.502 | 2.72 | model |
+| `bandwidth_high` | `model.bw_max_mhz` | at most 4 MHz | 2.55 | 1.84 | 3.01 | model |
+| `phase_margin` | `model.pm_min_deg` | at least 50 deg | 59.8 | 62.2 | 58.2 | model |
+| `jitter` | `model.jitter_ps`, an estimate from `.noise` and the ISF | at most 10 ps, tt | 3.93 | 4.20 | 3.46 | model and schematic |
 | `temperature_ramp` | `model.ramp_held` | 1 | 1 | 1 | 1 | model, logic in the loop |
 | `receiver_jitter` | `crc.dj_ps` | at most 4 ps | 0.016 | 0.386 | 0.305 | schematic |
 | `receiver_isf` | `crc.isf_error_pct` | at most 25 % | 11.9 | 0.06 | 3.0 | schematic |
 | `receiver_jitter_stretch` (stretch) | `crc.dj_ps` | at most 2 ps | 0.016 | 0.386 | 0.305 | schematic |
-| `phase_spacing` | `ring.spacing_error_ps`, 20 samples at tt | at most 12 ps, each | 4.2 to 15.0, one sample over | | | schematic, missed |
-| `reference_spur` (stretch) | `pump.spur_dbc` | at most -40 dBc | -74.2 | -71.9 | -73.9 | schematic |
+| `phase_spacing` | `ring.spacing_error_ps`, 20 samples at tt | at most 12 ps, each | 1.46 to 7.97 | | | schematic |
+| `reference_spur` (stretch) | `pump.spur_dbc` | at most -40 dBc | -69.9 | -72.8 | -72.9 | schematic, run P |
 | `logic_reset` | `logic.unknown_outputs` | 0 | 0 | | | Icarus |
 | `logic_failures`, `logic_cases` | `logic.failures`, `logic.cases` | 0, at least 6 | 0 of 18 | | | RTL around the model |
-| `pump_static_error` (project) | `pump.phase_error_ps` | at most 40 ps | 4.6 | 10.8 | 3.7 | schematic |
-| `pump_static_error_mismatch` (project) | the same, 20 samples | at most 40 ps, each | 4.6 to 30.1 | | | schematic |
+| `pump_static_error` (project) | `pump.phase_error_ps` | at most 40 ps | 9.18 | 13.02 | 2.74 | schematic, run P |
+| `pump_static_error_mismatch` (project) | the same, 20 samples | at most 40 ps, each | 3.53 to 30.70 | | | schematic, run P |
 | `receiver_duty` (project) | `receiver.duty_pct` | 45 to 55 % | 49.6 | 49.3 | 49.9 | schematic |
-| `pfd_reset_short`, `pfd_reset_long` (project) | `pfd.reset_min_ps`, `reset_max_ps` | 150 to 250 ps | 187.4, 188.2 | 244.9, 245.8 | 154.8, 155.4 | schematic |
+| `pfd_reset_short`, `pfd_reset_long` (project) | `pfd.reset_min_ps`, `reset_max_ps` | 150 to 250 ps | 187.3, 188.1 | 244.9, 245.8 | 154.7, 155.2 | schematic |
 | `pfd_gain` (project) | `pfd.gain_ok` | 1 | 1 | 1 | 1 | schematic |
-| `divider_ratios` (project) | `divider.wrong_ratios`, ratios 8 to 31 | 0 | 0 | 0 | 0 | schematic |
+| `divider_ratios` (project) | `divider.wrong_ratios`, ratios 8 to 31, and 13, 15 and 16 at 1.6 GHz | 0 | 0 | 0 | 0 | schematic |
 | `pump_current_match` (project) | `charge_pump.mismatch_pct` | at most 3 % | 1.08 | 1.29 | 1.12 | schematic |
 | `pump_unit_current` (project) | `charge_pump.unit_ua` | 1.2 to 2.3 uA | 1.66 | 1.34 | 2.08 | schematic |
-| `bias_start` (project) | `bias.start_ns` | at most 640 ns | 286 | 329 | 241 | schematic |
-| `bias_start_temperature` (project) | the same at -40 and 105 C, 1.71 and 1.89 V | at most 640 ns | 243 to 356 | 308 to 467 | 190 to 268 | schematic |
-| `ring_floor_start` (project) | `bias.floor_ns` | at most 1920 ns | 1023 | 1439 | 693 | schematic, `signoff sim`, not yet in a CI run |
-| `ring_floor_start_temperature` (project) | the same at -40 and 105 C, 1.71 and 1.89 V | at most 1920 ns | 935 to 1129 | 1241 to 1639 | 693 to 821 | schematic, `signoff sim`, not yet in a CI run |
+| `bias_start` (project) | `bias.start_ns`, with the real pump and ring as loads | at most 640 ns | 324 | 379 | 266 | schematic |
+| `bias_start_temperature` (project) | the same at -40 and 105 C, 1.71 and 1.89 V | at most 640 ns | 272 to 385 | 344 to 491 | 212 to 300 | schematic |
+| `ring_floor_start` (project) | `bias.floor_ns` | at most 1920 ns | 1023 | 1426 | 692 | schematic |
+| `ring_floor_start_temperature` (project) | the same at -40 and 105 C, 1.71 and 1.89 V | at most 1920 ns | 935 to 1129 | 1240 to 1639 | 692 to 820 | schematic |
 | `comparator_thresholds` (project) | `window_comparator.threshold_error_mv` | at most 3 mV | 0.89 | 0.92 | 0.92 | schematic |
-| `ring_start_up` (project) | `ring_start.start_ok`, four starts | 1 | 1 (15.8 ns) | 1 (21.1 ns) | 1 (14.0 ns) | schematic |
-| `ring_breaker_trigger` (project) | `ring_start.trigger_peak_v`, band 0, vtune 0 | at most 0.35 V | 0.123 | 0.118 | 0.149 | schematic, `signoff sim`, not yet in a CI run |
+| `ring_start_up` (project) | `ring_start.start_ok`, four starts | 1 | 1 (16.3 ns) | 1 (21.6 ns) | 1 (11.6 ns) | schematic |
+| `ring_breaker_trigger` (project) | `ring_start.trigger_peak_v`, band 0, vtune 0 | at most 0.35 V | 0.122 | 0.117 | 0.148 | schematic |
 
-Other figures of run T: the largest and smallest band step at 0.875 V are 7.31 and 3.21 %
-at tt, 8.18 and 3.33 % at ss and 6.56 and 2.98 % at ff, against 3.7 to 7.5 % in the plan.
-Band 8 at 0.875 V runs at 670.4, 495.1 and 953.1 MHz, a fast-cold over slow-hot ratio of
-1.93 against 1.8 in the plan. The ring takes 4.14, 3.18 and 5.45 mW and the buffers 1.78,
-1.62 and 1.95 mW. The model's pump gain, taken through the PFD, is 0.82 of the pump's dc
-current at tt. The receiver's random jitter estimate, from `.noise` at the crossing and the
-ISF over 10 kHz to 10 GHz with no loop filtering, is 1.25, 1.38 and 1.03 ps; its common-mode
-ISF is plotted in `doc/receiver_isf.png`. The thinnest margins are the ff drift of the static
-phase error run (1.38 against 2 ps), the PFD's reset window (154.8 ps at ff against 150 ps,
-245.8 ps at ss against 250 ps) and the ss bandwidth (1.75 against 1.5 MHz).
+The loop bench's runs from the preset in run X (N = 16, 10 ps largest step):
+
+| Corner | Band | Start off frequency | Lock search points | Settling run | Lock reached | Settling drift | Settling run's error | Static phase error, signed |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12 | +1.13 % | 2 | 116 cycles | 0.92 us | 0.48 ps | +7.89 ps | +8.11 ps |
+| ss | 15 | -8.33 % | 1 | 187 cycles | 1.52 us | 0.08 ps | +7.76 ps | +6.29 ps |
+| ff | 4 | -0.09 % | 1 | 97 cycles | 0.60 us | -0.07 ps | -1.99 ps | -2.35 ps |
+
+Other figures of run X: the largest and smallest band step at 0.875 V are 7.10 and 3.04 %
+at tt, 7.94 and 3.23 % at ss and 6.42 and 2.88 % at ff, against 3.7 to 7.5 % in the plan.
+Band 8 at 0.875 V runs at 652.8, 483.1 and 924.9 MHz, a fast-cold over slow-hot ratio of
+1.92 against 1.8 in the plan. The ring takes 3.97, 3.29 and 5.43 mW and the four-inverter
+phase buffers 2.07, 1.90 and 2.26 mW, against 4 and 2 mW in the power budget. The model's
+pump gain, taken through the PFD, is 0.83 of the pump's dc current at tt (22.0 against
+26.6 uA at N = 16). The receiver's random jitter estimate, from `.noise` at the crossing and
+the ISF over 10 kHz to 10 GHz with no loop filtering, is 1.25, 1.38 and 1.03 ps; its
+common-mode ISF is plotted in `doc/receiver_isf.png`.
+
+The thinnest margins are the ss bandwidth (1.502 against 1.5 MHz), the ss high end (820.5
+against 800 MHz) and the PFD's reset window (154.7 ps at ff against 150 ps, 245.8 ps at ss
+against 250 ps). The first two have one cause: at ss, N = 16 needs band 15 at a vtune of
+1.06 V, near the top of the control range, where the ring's gain has fallen to 0.34 per
+volt. They wait for the graded band bank of the drawn ring, whose plan puts band 15 at
+920 MHz at ss.
 
 The runs:
 
 | Run | What | When |
 |---|---|---|
-| U | `bash .ci/run` on a clean clone of commit 66ab73b on branch `candidate`, with four-inverter phase buffers and faster vco, model and loop benches, the other cells as here. It met `phase_spacing` on the schematic (2.33 to 8.94 ps over the 20 samples) and missed `lock_corners` at ff, where the lock search found no point inside its tolerance, so neither change is in the main line (`signoff/pending`) | 2026-12-21, 102 min on 8 cores, SIGNOFF FAIL |
-| T | `bash .ci/run` (`make check`) on a clean clone of commit 7957c40; every table figure above. The next commit takes the static phase error row off `signoff/pending` and changes documents only | 2026-12-21, 71 min on 8 cores |
-| L | `signoff sim signoff/traclk.toml loop --corner tt`, `--corner ss` and `--corner ff`, with the second attempt at the lock rows and the earlier phase buffers (`doc/notes/loop-lock-method-miss.md`) | 2026-12-21 |
-| R | `signoff sim signoff/traclk.toml ring --corner tt --samples 20 -j 1`, before and after the phase buffers changed (`doc/notes/phase_buffers-mismatch.md`) | 2026-12-21 |
-| S | `bash .ci/run` on a clean clone of commit e52d7ee, the previous cells and loop method | 2026-12-21, 74 min on 8 cores |
-| F | `make loop-full CORNER=tt`, the whole transistor loop at N = 16 for 2 us | 2026-12-20, first cells |
+| X | `bash .ci/run` on a clean clone of commit 64eceaa, with `../shared` beside it, under `/usr/bin/time -v`; the table figures above but the pump bench's | 2026-12-22, 43 min 16 s on 8 cores beside another job, SIGNOFF OPEN |
+| P | `signoff sim signoff/traclk.toml pump --corner C` at tt, ss and ff and with `--samples 20 -j 2` at tt, commit 0696fd2 (the pump bench at reltol 2e-5) | 2026-12-22 |
+| W | `bash .ci/run` on a clean clone of commit b9be647, the same way; the CPU table below | 2026-12-22, 39 min 30 s on 8 cores, SIGNOFF OPEN |
+| G | The getting-started command below, on a clean clone of commit 30f3954 (the cells of run W) | 2026-12-22, 23 min 45 s, 2,150 s of CPU |
+| N | `signoff sim signoff/traclk.toml loop --corner tt --at n=N` for N = 12 to 15, commit 30f3954 | 2026-12-22 |
+| D | The loop bench at tt at a 20, 10 and 5 ps largest step, each from its own lock search, commit 8b96a70 (before the pump's start-up pulls) | 2026-12-22 |
+| F2 | `signoff sim benches/loop_full.toml loop --corner tt` (`make loop-full`), the whole transistor loop from the preset, commit 30f3954 | 2026-12-22, 37 min 30 s, 2,029 s of CPU |
+| M | `signoff sim signoff/traclk.toml model --corner tt,ss,ff -j 3` on the cells of commit e52d7ee; its fits at ss and ff are the logic bench's (`tests/cases/model_fit_*.json`) and its tt run made `doc/phase_noise.png` | 2026-12-21 |
+| U | `bash .ci/run` on a clean clone of commit 66ab73b, with the four-inverter phase buffers at a 20 ps step: `phase_spacing` met (2.33 to 8.94 ps) and `lock_corners` missed at ff (`doc/notes/loop-search-ff-repeatability.md`) | 2026-12-21, 102 min on 8 cores, SIGNOFF FAIL |
+| T | `bash .ci/run` on a clean clone of commit 7957c40, three-inverter phase buffers, settling run on frequency | 2026-12-21, 71 min on 8 cores |
+| F | `make loop-full CORNER=tt` on the first cells, the whole transistor loop for 2 us | 2026-12-20 |
 
-Run F was made on the first cells, before the V-to-I rework, the pump rework and the plate
-holds. It locked with 20.4 ps of static phase error and 6.40 mW, and its phase error is
-plotted in `doc/lock_transient.png` (made by `doc/plots/lock_transient.py` from the run's
-`edges.txt`). It is kept as a record of the method and has not been repeated on these cells.
+Run N, the loop bench at tt at every ratio (schematic):
 
-The lock rows were missed in run S and met in run T after two changes to the loop model
-and the settling run (`doc/notes/loop-lock-method-miss.md`): the model takes its pump gain
-through the PFD, and the settling run's feedback edge follows the divider's own. In run L,
-with the earlier phase buffers, the static phase error run drifted by -3.87 ps at tt and
-2.49 ps at ff and was not accepted there; the cause of that start transient was not found,
-and the ff drift of run T (1.38 ps) leaves little margin.
+| N | Band | Start off frequency | Search points | Settling run | Lock reached | Settling drift | Static phase error | Its drift | `step_error_pct` | Power | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 12 | 6 | -1.69 % | 2 | 153 cycles | 0.80 us | -0.02 ps | 7.82 ps | -0.02 ps | 6.5 | 6.60 mW | 2,176 s |
+| 13 | 8 | +0.63 % | 2 | 133 cycles | 0.92 us | -0.04 ps | 4.66 ps | 0.04 ps | 5.3 | 6.66 mW | 1,845 s |
+| 14 | 9 | -2.50 % | 1 | 127 cycles | 0.90 us | 0.06 ps | 0.71 ps | 0.34 ps | 4.9 | 6.96 mW | 1,776 s |
+| 15 | 11 | +0.88 % | 2 | 124 cycles | 0.90 us | 0.11 ps | 4.37 ps | -0.09 ps | 3.9 | 7.01 mW | 1,770 s |
+| 16 (run W) | 12 | +1.13 % | 2 | 116 cycles | 0.92 us | 0.39 ps | 8.51 ps | -0.32 ps | 4.5 | 7.16 mW | 2,417 s, beside the other benches |
+
+Every ratio locked. Run D measured how far the transistor runs' figures move with the
+largest time step at tt: the static phase error read 6.55, 8.51 and 8.65 ps at 20, 10 and
+5 ps, its drift -0.22, -0.31 and 0.02 ps, and `step_error_pct` 4.6, 4.6 and 4.5, for 1,020,
+1,644 and 2,949 s of CPU. From 10 to 5 ps the static phase error moves 0.14 ps, inside the
+2 ps allowed, so CI keeps 10 ps. At ff the settling run's error moved from -5.14 ps at 20 ps
+to +0.03 ps at 10 ps (`doc/notes/loop-search-ff-repeatability.md`), which is why 20 ps was
+left.
+
+Run F2 ran the whole loop on transistors from the same preset as the settling run at tt,
+for the settling run's 116 cycles. It started 1,667 ps from lock, was in lock from 0.92 us,
+and ended locked with a signed static phase error of +7.85 ps over its last ten cycles
+(drift 0.23 ps) and 7.16 mW, against +7.57 ps for the settling run of run W, whose ring,
+buffers and divider are a stand-in. Its phase error is plotted in `doc/lock_transient.png`
+(made by `doc/plots/lock_transient.py` from the run's `edges.txt`).
 
 ### Not met or not built
 
-Everything below stands in `signoff/pending`, which `make check` prints.
-
-See `signoff/pending`.
+Everything still open stands in `signoff/pending`, which `make check` prints: the
+logic's OpenROAD flow, the four faults, the drawn ring and its configuration, three make
+targets, the figures of the plan that the binary bank misses, the CPU budgets still missed
+(Run time, below), and the loop's static phase error against a tighter simulator tolerance,
+which the pump bench's accuracy finding calls for and which is not yet measured.
 
 ## Getting started
 
@@ -157,11 +193,11 @@ the other tools are on the path, and runs `make check`.
 | `make vco`, `make model CORNER=ss` | One bench at one corner through `signoff sim` |
 | `make loop CORNER=ff N=13` | The loop bench at one corner and one ratio from 12 to 16 (N = 16 by default) |
 | `make logic` | The logic bench |
-| `make ring` | The ring bench at one corner with the row's 20 mismatch samples, about 45 minutes of CPU |
+| `make ring` | The ring bench at one corner with the row's 20 mismatch samples, about 11 minutes of CPU |
 | `make crc CORNER=ss TEMP=-40` | The crc bench at a chosen corner and temperature |
 | `make isf CORNER=ss TEMP=-40` | The receiver's ISF at a chosen corner and temperature, printed and plotted in `build/receiver_isf.png` |
 | `make budget` | The model bench at tt and a plot of the phase noise estimate by source in `build/phase_noise.png` |
-| `make loop-full CORNER=tt` | The whole transistor loop from the preset for as long as the settling run, about an hour a corner, from `benches/loop_full.toml` |
+| `make loop-full CORNER=tt` | The whole transistor loop from the preset for as long as the settling run, from `benches/loop_full.toml` (run F2 took 38 minutes at tt) |
 
 `doc/phase_noise.png` was made by `doc/plots/phase_noise.py` from the `phase_noise.csv` of run M
 at tt.
@@ -207,8 +243,9 @@ differential at 0.9 V common mode through 50 ohm per side, and static phase erro
 of the mean time from the reference's rising edge to the feedback's at the PFD. The prelim
 finds the band as calibration does (a binary search at the ladder's mid tap), the ring's
 frequency at that band from 0.45 to 1.30 V with two points astride the expected lock
-voltage, the pump's current through the PFD, R1 and C1. Then it runs, in parallel and one
-thread each:
+voltage, R1 and C1. Beside it the loop model is fitted to the cells at the corner
+(`block_fit`), and its measurement of the pump's current through the PFD serves the
+settling plan too. Then it runs, in parallel and one thread each:
 
 1. The lock-voltage search: open-loop runs of every block on transistors with the filter
    floating, chained from one to the next, from the curve's lock voltage until the ring runs
@@ -219,12 +256,14 @@ thread each:
    supply, pump code N, the searched band and the feedback 30 degrees late. The ring,
    buffers and divider are one phase integrator that follows the measured curve and draws
    the divider's edge, so the run starts off frequency (`settle_start_error_pct`) and
-   acquires (`settle_lock_us`). Its length is fixed before it starts, by the linear loop
+   acquires (`settle_lock_us`). The window comparator, whose outputs drive nothing here, is
+   its stand-in too, with 8 fF on the receiver for its clock input, which keeps the
+   reference edge at the PFD within 0.4 ps (`doc/notes/loop-bench-cpu.md`). Its length is fixed before it starts, by the linear loop
    with the prelim's figures run to 0.1 ps of drift (`doc/notes/loop-settling-plan.md`).
    The mean of its last 10 cycles must lie within 2 ps of the 10 before
    (`settle_drift_ps`).
 3. The step run: 20 cycles on transistors from the searched lock voltage with the feedback
-   1 ns late. Every feedback period must hold N ring cycles, the late edge must pump vctrl
+   1 ns late, from the search's snapshot 6 ns ahead of a feedback edge. Every feedback period must hold N ring cycles, the late edge must pump vctrl
    up and the early edges of the overshoot pump it down, and the error must stay within the
    model's envelope from the same start plus 100 ps. The same cycles give `step_error_pct`
    against the model (`model`'s `step_response`), whose pump gain is the charge per
@@ -244,19 +283,57 @@ static phase error run all held (`traclk/loop_verdict.py`).
 
 ## Run time
 
-Wall and CPU times of run T, where every bench ran beside the others on 8 cores, so the
-benches that start their own parallel runs loaded the machine to 10 to 18 threads at first:
+Run W took 39 min 30 s of wall time on 8 cores and 12,731 s of CPU (12,498 s user and
+232 s system, from `/usr/bin/time -v` around `bash .ci/run`), against about 12,000 s in the
+CPU budget and the specification's aim of 30 minutes. On 2 cores that CPU is about 106
+minutes, inside CI's 120. Run X, after the CPU work on the loop, model, vco and divider
+benches, took 43 min 16 s and 13,665 s (13,434 s user and 231 s system), but it ran beside
+another job's two to four ngspice runs, and the same decks read 20 to 40 % more CPU than in
+run W (the crc bench 72 against 102 s at tt, the vco bench at tt 112 against 153 s), so its
+CPU does not compare with run W's. The changes were measured instead in runs of the old and
+the new deck started together, in the notes named below.
 
-| Bench | tt | ss | ff | Limit (`minutes`) |
-|---|---|---|---|---|
-| `loop`, wall | 59 min | 56 min | 68 min | 100 |
-| `loop`, CPU of prelim, feedback edge, search, settling, step and static phase error runs | 187, 174, 297, 1041, 954, 996 s | 148, 156, 824, 1021, 942, 960 s | 239, 204, 1604, 1061, 1046, 1086 s | |
-| `ring`, CPU a sample | 85 to 175 s (run R) | | | 10 a sample |
-| `crc`, CPU, in runs of its own outside run T | 234 s | 235 s | 261 s | 30 |
+The command benches print their own CPU (`bench_cpu_s`, the CPU of the bench and every
+ngspice it started). The decks print none, so each deck of run W was run again from its own
+command line in run W's build folder under `/usr/bin/time`, eight at a time. In run W:
 
-The loop bench's critical path is the search, then the settling run's wait for it, then the
-static phase error run. The search took 5 runs at ff, 3 at ss and 1 at tt, which made ff the
-longest corner. Run T took 71 minutes in all, over the specification's aim of 30.
+| Item | tt | ss | ff | CPU budget | Met in run W |
+|---|---|---|---|---|---|
+| `loop` bench | 2,417 s | 2,643 s | 2,391 s | 2,300 s a corner | no, by 91 to 343 s |
+| its prelim, lock search, settling, step and static phase error runs | 154, 264, 520, 551, 757 s | 168, 132, 851, 524, 796 s | 184, 143, 432, 585, 835 s | | |
+| the model's fit and step response inside it (wall time) | 172 s | 177 s | 228 s | | |
+| its chain, prelim + search's first point + settling + static phase error | about 1,570 s | about 1,950 s | about 1,590 s | 1,800 s | no, at ss by about 150 s |
+| `model` bench | 380 s | 370 s | 443 s | 350 s | no, by 20 to 93 s |
+| `vco` bench | 112 s | 116 s | 182 s | 150 s | no, at ff by 32 s |
+| `crc` bench | 72 s | 78 s | 85 s | 130 s | yes |
+| the other block decks | 216 s | 204 s | 259 s | 250 s | no, at ff by 9 s |
+| `ring` bench, 20 samples at tt | 659 s | | | 600 s | no, by 59 s |
+| `pump` bench, three corners and 20 samples | 99, 97 and 138 s, and 1,208 s for the samples at tt | | | 400 s | no, by 1,143 s |
+| `logic` bench | 358 s | | | 400 s | yes |
+| build and tests | 75 s | | | 200 s | yes |
+| `flow` bench, `ring_vco` configuration, four faults | not built | | | 400, 200 and 400 s | |
+| `.ci/run` in all | 12,731 s | | | about 12,000 s | no, by 731 s |
+
+The loop bench took 59 % of run W's CPU, the pump bench 12 % and the model bench 9 %. The
+settling run needs the feedback edge of the lock search's first point, so the loop's chain
+is the prelim, that point, the settling run and the static phase error run, and at ss the
+settling run lasts 187 cycles, because its start 8.3 % slow at band 15 leaves the loop
+furthest from lock.
+
+What changed after run W, measured in paired runs on the schematic:
+
+| Bench | Change | CPU, before and after | Note |
+|---|---|---|---|
+| `loop` | The settling run's window comparator is its stand-in, its waveforms go to a raw file, the pump gain comes from the model's fit, and the step and static phase error runs start 6 ns ahead of a feedback edge | settling run at ss 575 s against 404 s; about 2,240, 2,360 and 2,240 s a corner and a chain of about 1,700 s at ss, scaled to run W's load | `doc/notes/loop-bench-cpu.md` |
+| `model` | Ring runs at -40 C held to 25 ps, ramps approach their edges to 5 ps | 380, 370 and 443 s against 325, 314 and 359 s | `doc/notes/model-bench-cpu.md` |
+| `vco` | Ring runs at -40 C held to 25 ps | 182 s against 125 s at ff | the same |
+| divider deck | The 200 MHz run's largest step 125 ps | 86 s against 73 s at ff | the same |
+| `pump` | reltol 2e-5, which the net charge needs, with windows set by the settling, and one parse | 1,488 s against 1,850 s in all | `doc/notes/charge_pump-lock-bench-cpu.md` |
+
+The pump bench now costs more: at reltol 1e-4 its figures were up to 4.5 ps off converged
+runs, and the tighter tolerance is a correction, not a cut. With these changes the loop
+bench at ss, the model bench at ff, the ring bench and the pump bench are still over their
+budgets, and CI in all stays near 12,000 s; each miss stands in `signoff/pending`.
 
 ## How the loop was closed
 

@@ -275,10 +275,10 @@ window of 128 reference cycles after the lock from before is lost.
 | `manual_band_restart` | ss ring, N = 12, band 12 by hand, ring held off until the first `ring_en` pulse: band output 12 throughout, one restart, lock | passed: lock at 18.45 us |
 
 The last two cases share one run. The results are from
-`signoff sim signoff/traclk.toml logic --corner tt` (run G of the README), on the model fitted
-to the schematic cells with the bank plates held, with the fits of `tests/cases/` of this
-commit, which run M made. The bench runs three cases at a time, each ngspice on one thread,
-and took 6 min 24 s of wall time and 17 min of CPU beside other runs.
+the logic bench of runs W and X of the README (`bash .ci/run` on clean clones), which read
+the same figures, on the model fitted to the schematic cells at ss and ff in run M
+(`tests/cases/model_fit_ss.json` and `model_fit_ff.json`). The bench runs three cases at a
+time, each ngspice on one thread, and took 358 and 322 s of CPU in runs W and X.
 
 ## Temperature ramp
 
@@ -293,24 +293,22 @@ frequency change from -40 to 105 C at the locked band and the vtune at lock.
 
 | Corner | N | From | Band | vctrl over the ramp (V) | Fitted drift | Held |
 |---|---|---|---|---|---|---|
-| ss | 12 | -40 C | 12 | 0.762 to 0.783 | 0.42 % | 1 |
-| ss | 12 | 105 C | 12 | 0.761 to 0.783 | 0.44 % | 1 |
-| ss | 16 | -40 C | 15 | 0.919 to 0.953 | -0.86 % | 1 |
-| ss | 16 | 105 C | 15 | 0.920 to 0.952 | -0.95 % | 1 |
-| ff | 12 | -40 C | 0 | 0.660 to 0.728 | -3.70 % | 1 |
-| ff | 12 | 105 C | 0 | 0.660 to 0.729 | -4.76 % | 1 |
-| ff | 16 | -40 C | 4 | 0.876 to 1.067 | -7.06 % | 1 |
-| ff | 16 | 105 C | 6 | 0.752 to 0.873 | -7.24 % | 1 |
-| tt | 12 | -40 C | 6 | 0.854 to 0.899 | -2.00 % | 1 |
-| tt | 12 | 105 C | 6 | 0.854 to 0.898 | -2.33 % | 1 |
-| tt | 16 | -40 C | 11 | 0.904 to 0.983 | -3.16 % | 1 |
-| tt | 16 | 105 C | 12 | 0.780 to 0.830 | -2.81 % | 1 |
+| ss | 12 | -40 C | 12 | 0.821 to 0.840 | 0.10 % | 1 |
+| ss | 12 | 105 C | 12 | 0.821 to 0.839 | 0.10 % | 1 |
+| ss | 16 | -40 C | 15 | 1.012 to 1.058 | -1.29 % | 1 |
+| ss | 16 | 105 C | 15 | 1.011 to 1.058 | -1.44 % | 1 |
+| ff | 12 | -40 C | 0 | 0.691 to 0.769 | -4.11 % | 1 |
+| ff | 12 | 105 C | 0 | 0.691 to 0.768 | -5.29 % | 1 |
+| ff | 16 | -40 C | 4 | 0.921 to 1.147 | -7.70 % | 1 |
+| ff | 16 | 105 C | 6 | 0.793 to 0.940 | -8.18 % | 1 |
+| tt | 12 | -40 C | 6 | 0.897 to 0.955 | -2.48 % | 1 |
+| tt | 12 | 105 C | 6 | 0.897 to 0.954 | -2.90 % | 1 |
+| tt | 16 | -40 C | 12 | 0.836 to 0.901 | -2.91 % | 1 |
+| tt | 16 | 105 C | 12 | 0.836 to 0.900 | -3.40 % | 1 |
 
-The rows are from `signoff sim signoff/traclk.toml model --corner tt,ss,ff -j 3` (run M of the
-README), on the model fitted to the schematic cells with the bank plates held. The three
-corners ran side by side with the loop bench, under a load of 7 to 14, and took 22 to 27
-minutes each. The least margins to the control range were 0.318, 0.282 and 0.188 V at tt,
-ss and ff.
+The rows are from the model bench of run X of the README (`bash .ci/run` on a clean clone
+of commit 64eceaa), on the model fitted to the schematic cells with the bank plates held.
+The least margins to the control range were 0.345, 0.177 and 0.218 V at tt, ss and ff.
 
 ## Fault check
 
