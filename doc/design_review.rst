@@ -377,7 +377,7 @@ and a clean-clone CI run, with short block runs where a finding needed one.
        fewer runs in each search, and a CPU budget for every bench measured around a
        clean-clone CI run. The decoder in the logic and the plate holds belong to the
        ring's layout work.
-     - The README's CPU tables from runs W and X, with the paired runs of
+     - The README's CPU table from runs W and Y, with the paired runs of
        ``doc/notes/loop-bench-cpu.md``, ``model-bench-cpu.md`` and
        ``charge_pump-lock-bench-cpu.md``; the budgets still missed stand in
        ``signoff/pending``. The graded bank's cost is measured when the ring is drawn.
@@ -435,8 +435,9 @@ linear sampled model of the loop at the plan's values and the project's measured
      - the budget is fiction
      - The loop bench has 2,300 s a corner and its chain 1,800 s; every line is set from a
        measured run.
-     - The README's CPU tables from runs W and X; the loop bench at ss is still about 60 s
-       over its 2,300 s (``signoff/pending``).
+     - The README's CPU table from runs W and Y; in run Y the loop bench took 2,089, 2,039
+       and 2,007 s and CI 11,429 s, and the budgets still missed stand in
+       ``signoff/pending``.
    * - E3
      - The transistor loop settled 8 to 12 ps from the behavioural run's offset, which the
        2 ps rule over cycles 1 to 20 can't accept.

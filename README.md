@@ -29,11 +29,9 @@ and its loss, restarts a stalled ring and watches the drift taps.
 ## Results
 
 Every figure is from the schematics with estimated wire loads (schematic), or from the loop
-model fitted to them (model), in run X, a `bash .ci/run` on a clean clone of commit 64eceaa
+model fitted to them (model), in run Y, a `bash .ci/run` on a clean clone of commit 3b74619
 that ended in SIGNOFF OPEN: every row was met, and only the three rows of the logic's
-OpenROAD flow, which is not built yet, stood open on `signoff/pending`. The pump bench's
-rows are from run P, made on the next commit, which corrected that bench's accuracy
-(`doc/notes/charge_pump-lock-bench-cpu.md`). No layout is
+OpenROAD flow, which is not built yet, stood open on `signoff/pending`. No layout is
 extracted in these runs. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off. Rows marked (project) are the project's own; the others are the specification's.
 
@@ -55,11 +53,11 @@ off. Rows marked (project) are the project's own; the others are the specificati
 | `receiver_isf` | `crc.isf_error_pct` | at most 25 % | 11.9 | 0.06 | 3.0 | schematic |
 | `receiver_jitter_stretch` (stretch) | `crc.dj_ps` | at most 2 ps | 0.016 | 0.386 | 0.305 | schematic |
 | `phase_spacing` | `ring.spacing_error_ps`, 20 samples at tt | at most 12 ps, each | 1.46 to 7.97 | | | schematic |
-| `reference_spur` (stretch) | `pump.spur_dbc` | at most -40 dBc | -69.9 | -72.8 | -72.9 | schematic, run P |
+| `reference_spur` (stretch) | `pump.spur_dbc` | at most -40 dBc | -69.9 | -72.8 | -72.9 | schematic |
 | `logic_reset` | `logic.unknown_outputs` | 0 | 0 | | | Icarus |
 | `logic_failures`, `logic_cases` | `logic.failures`, `logic.cases` | 0, at least 6 | 0 of 18 | | | RTL around the model |
-| `pump_static_error` (project) | `pump.phase_error_ps` | at most 40 ps | 9.18 | 13.02 | 2.74 | schematic, run P |
-| `pump_static_error_mismatch` (project) | the same, 20 samples | at most 40 ps, each | 3.53 to 30.70 | | | schematic, run P |
+| `pump_static_error` (project) | `pump.phase_error_ps` | at most 40 ps | 9.18 | 13.02 | 2.74 | schematic |
+| `pump_static_error_mismatch` (project) | the same, 20 samples | at most 40 ps, each | 3.53 to 30.70 | | | schematic |
 | `receiver_duty` (project) | `receiver.duty_pct` | 45 to 55 % | 49.6 | 49.3 | 49.9 | schematic |
 | `pfd_reset_short`, `pfd_reset_long` (project) | `pfd.reset_min_ps`, `reset_max_ps` | 150 to 250 ps | 187.3, 188.1 | 244.9, 245.8 | 154.7, 155.2 | schematic |
 | `pfd_gain` (project) | `pfd.gain_ok` | 1 | 1 | 1 | 1 | schematic |
@@ -74,7 +72,7 @@ off. Rows marked (project) are the project's own; the others are the specificati
 | `ring_start_up` (project) | `ring_start.start_ok`, four starts | 1 | 1 (16.3 ns) | 1 (21.6 ns) | 1 (11.6 ns) | schematic |
 | `ring_breaker_trigger` (project) | `ring_start.trigger_peak_v`, band 0, vtune 0 | at most 0.35 V | 0.122 | 0.117 | 0.148 | schematic |
 
-The loop bench's runs from the preset in run X (N = 16, 10 ps largest step):
+The loop bench's runs from the preset in run Y (N = 16, 10 ps largest step):
 
 | Corner | Band | Start off frequency | Lock search points | Settling run | Lock reached | Settling drift | Settling run's error | Static phase error, signed |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +80,7 @@ The loop bench's runs from the preset in run X (N = 16, 10 ps largest step):
 | ss | 15 | -8.33 % | 1 | 187 cycles | 1.52 us | 0.08 ps | +7.76 ps | +6.29 ps |
 | ff | 4 | -0.09 % | 1 | 97 cycles | 0.60 us | -0.07 ps | -1.99 ps | -2.35 ps |
 
-Other figures of run X: the largest and smallest band step at 0.875 V are 7.10 and 3.04 %
+Other figures of run Y: the largest and smallest band step at 0.875 V are 7.10 and 3.04 %
 at tt, 7.94 and 3.23 % at ss and 6.42 and 2.88 % at ff, against 3.7 to 7.5 % in the plan.
 Band 8 at 0.875 V runs at 652.8, 483.1 and 924.9 MHz, a fast-cold over slow-hot ratio of
 1.92 against 1.8 in the plan. The ring takes 3.97, 3.29 and 5.43 mW and the four-inverter
@@ -103,9 +101,10 @@ The runs:
 
 | Run | What | When |
 |---|---|---|
-| X | `bash .ci/run` on a clean clone of commit 64eceaa, with `../shared` beside it, under `/usr/bin/time -v`; the table figures above but the pump bench's | 2026-12-22, 43 min 16 s on 8 cores beside another job, SIGNOFF OPEN |
+| Y | `bash .ci/run` on a clean clone of commit 3b74619, with `../shared` beside it, under `/usr/bin/time -v`, nothing else on the machine; every table figure above and the run time below | 2026-12-22, 29 min 47 s on 8 cores, SIGNOFF OPEN |
+| X | `bash .ci/run` on a clean clone of commit 64eceaa, with `../shared` beside it, the same way, before the pump bench's accuracy fix; the same figures as run Y but the pump bench's | 2026-12-22, 43 min 16 s on 8 cores beside another job, SIGNOFF OPEN |
 | P | `signoff sim signoff/traclk.toml pump --corner C` at tt, ss and ff and with `--samples 20 -j 2` at tt, commit 0696fd2 (the pump bench at reltol 2e-5) | 2026-12-22 |
-| W | `bash .ci/run` on a clean clone of commit b9be647, the same way; the CPU table below | 2026-12-22, 39 min 30 s on 8 cores, SIGNOFF OPEN |
+| W | `bash .ci/run` on a clean clone of commit b9be647, the same way, before the CPU work; the CPU table below | 2026-12-22, 39 min 30 s on 8 cores, SIGNOFF OPEN |
 | G | The getting-started command below, on a clean clone of commit 30f3954 (the cells of run W) | 2026-12-22, 23 min 45 s, 2,150 s of CPU |
 | N | `signoff sim signoff/traclk.toml loop --corner tt --at n=N` for N = 12 to 15, commit 30f3954 | 2026-12-22 |
 | D | The loop bench at tt at a 20, 10 and 5 ps largest step, each from its own lock search, commit 8b96a70 (before the pump's start-up pulls) | 2026-12-22 |
@@ -283,57 +282,53 @@ static phase error run all held (`traclk/loop_verdict.py`).
 
 ## Run time
 
-Run W took 39 min 30 s of wall time on 8 cores and 12,731 s of CPU (12,498 s user and
-232 s system, from `/usr/bin/time -v` around `bash .ci/run`), against about 12,000 s in the
-CPU budget and the specification's aim of 30 minutes. On 2 cores that CPU is about 106
-minutes, inside CI's 120. Run X, after the CPU work on the loop, model, vco and divider
-benches, took 43 min 16 s and 13,665 s (13,434 s user and 231 s system), but it ran beside
-another job's two to four ngspice runs, and the same decks read 20 to 40 % more CPU than in
-run W (the crc bench 72 against 102 s at tt, the vco bench at tt 112 against 153 s), so its
-CPU does not compare with run W's. The changes were measured instead in runs of the old and
-the new deck started together, in the notes named below.
+Run Y, on the cells and benches as they stand, took 29 min 47 s of wall time on 8 cores and
+11,429 s of CPU (11,217 s user and 212 s system, from `/usr/bin/time -v` around
+`bash .ci/run`), within the CPU budget of about 12,000 s and near the specification's aim of
+30 minutes. On 2 cores that CPU is about 95 minutes, inside CI's 120. Run W, before the CPU
+work, took 39 min 30 s and 12,731 s. Run X took 43 min 16 s and 13,665 s beside another
+job's ngspice runs, so its CPU compares with neither. The benches run side by side, so every
+figure below was taken under CI's own load. The command benches print their own CPU
+(`bench_cpu_s`, the bench and every ngspice it started). The decks print none, so each deck
+was run again from its own command line in the run's build folder under `/usr/bin/time`,
+eight at a time.
 
-The command benches print their own CPU (`bench_cpu_s`, the CPU of the bench and every
-ngspice it started). The decks print none, so each deck of run W was run again from its own
-command line in run W's build folder under `/usr/bin/time`, eight at a time. In run W:
+| Item | Run W, tt / ss / ff | Run Y, tt / ss / ff | CPU budget | Met in run Y |
+|---|---|---|---|---|
+| `loop` bench | 2,417 / 2,643 / 2,391 s | 2,089 / 2,039 / 2,007 s | 2,300 s a corner | yes |
+| its prelim, search, settling, step and static phase error runs at ss | 168, 132, 851, 524, 796 s | 162, 138, 562, 509, 536 s | | |
+| its chain, prelim + search's first point + settling + static phase error | about 1,570 / 1,950 / 1,590 s | about 1,300 / 1,400 / 1,310 s | 1,800 s | yes |
+| `model` bench | 380 / 370 / 443 s | 350 / 347 / 400 s | 350 s | no, at ff by 50 s |
+| `vco` bench | 112 / 116 / 182 s | 111 / 112 / 136 s | 150 s | yes |
+| `crc` bench | 72 / 78 / 85 s | 76 / 85 / 83 s | 130 s | yes |
+| the other block decks | 216 / 204 / 259 s | 217 / 207 / 269 s | 250 s | no, at ff by 19 s |
+| `ring` bench, 20 samples at tt | 659 s | 710 s | 600 s | no, by 110 s |
+| `pump` bench, three corners and 20 samples | 1,543 s | 1,511 s, of which the 20 samples and tt 1,279 s | 400 s | no, by 1,111 s |
+| `logic` bench | 358 s | 329 s | 400 s | yes |
+| build and tests | 75 s | | 200 s | yes |
+| `flow` bench, `ring_vco` configuration, four faults | not built | not built | 400, 200 and 400 s | |
+| `.ci/run` in all | 12,731 s | 11,429 s | about 12,000 s | yes |
 
-| Item | tt | ss | ff | CPU budget | Met in run W |
-|---|---|---|---|---|---|
-| `loop` bench | 2,417 s | 2,643 s | 2,391 s | 2,300 s a corner | no, by 91 to 343 s |
-| its prelim, lock search, settling, step and static phase error runs | 154, 264, 520, 551, 757 s | 168, 132, 851, 524, 796 s | 184, 143, 432, 585, 835 s | | |
-| the model's fit and step response inside it (wall time) | 172 s | 177 s | 228 s | | |
-| its chain, prelim + search's first point + settling + static phase error | about 1,570 s | about 1,950 s | about 1,590 s | 1,800 s | no, at ss by about 150 s |
-| `model` bench | 380 s | 370 s | 443 s | 350 s | no, by 20 to 93 s |
-| `vco` bench | 112 s | 116 s | 182 s | 150 s | no, at ff by 32 s |
-| `crc` bench | 72 s | 78 s | 85 s | 130 s | yes |
-| the other block decks | 216 s | 204 s | 259 s | 250 s | no, at ff by 9 s |
-| `ring` bench, 20 samples at tt | 659 s | | | 600 s | no, by 59 s |
-| `pump` bench, three corners and 20 samples | 99, 97 and 138 s, and 1,208 s for the samples at tt | | | 400 s | no, by 1,143 s |
-| `logic` bench | 358 s | | | 400 s | yes |
-| build and tests | 75 s | | | 200 s | yes |
-| `flow` bench, `ring_vco` configuration, four faults | not built | | | 400, 200 and 400 s | |
-| `.ci/run` in all | 12,731 s | | | about 12,000 s | no, by 731 s |
+The loop bench takes about half of the CPU. Its chain is the prelim, the lock search's first
+point, whose feedback edge the settling run needs, the settling run and the static phase
+error run. At ss the settling run lasts 187 cycles, because its start 8.3 % slow at band 15
+leaves the loop furthest from lock.
 
-The loop bench took 59 % of run W's CPU, the pump bench 12 % and the model bench 9 %. The
-settling run needs the feedback edge of the lock search's first point, so the loop's chain
-is the prelim, that point, the settling run and the static phase error run, and at ss the
-settling run lasts 187 cycles, because its start 8.3 % slow at band 15 leaves the loop
-furthest from lock.
-
-What changed after run W, measured in paired runs on the schematic:
+What changed between runs W and Y, measured in runs of the old and the new deck started
+together on the schematic:
 
 | Bench | Change | CPU, before and after | Note |
 |---|---|---|---|
-| `loop` | The settling run's window comparator is its stand-in, its waveforms go to a raw file, the pump gain comes from the model's fit, and the step and static phase error runs start 6 ns ahead of a feedback edge | settling run at ss 575 s against 404 s; about 2,240, 2,360 and 2,240 s a corner and a chain of about 1,700 s at ss, scaled to run W's load | `doc/notes/loop-bench-cpu.md` |
+| `loop` | The settling run's window comparator is its stand-in, its waveforms go to a raw file, the pump gain comes from the model's fit, and the step and static phase error runs start 6 ns ahead of a feedback edge | settling run at ss 575 s against 404 s | `doc/notes/loop-bench-cpu.md` |
 | `model` | Ring runs at -40 C held to 25 ps, ramps approach their edges to 5 ps | 380, 370 and 443 s against 325, 314 and 359 s | `doc/notes/model-bench-cpu.md` |
 | `vco` | Ring runs at -40 C held to 25 ps | 182 s against 125 s at ff | the same |
 | divider deck | The 200 MHz run's largest step 125 ps | 86 s against 73 s at ff | the same |
 | `pump` | reltol 2e-5, which the net charge needs, with windows set by the settling, and one parse | 1,488 s against 1,850 s in all | `doc/notes/charge_pump-lock-bench-cpu.md` |
 
 The pump bench now costs more: at reltol 1e-4 its figures were up to 4.5 ps off converged
-runs, and the tighter tolerance is a correction, not a cut. With these changes the loop
-bench at ss, the model bench at ff, the ring bench and the pump bench are still over their
-budgets, and CI in all stays near 12,000 s; each miss stands in `signoff/pending`.
+runs, and the tighter tolerance is a correction, not a cut. A quarter of each of its lock
+runs is the held-off ring's buffers and loads, which only a separate lock deck would drop.
+The budgets still missed in run Y stand in `signoff/pending`.
 
 ## How the loop was closed
 

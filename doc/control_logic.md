@@ -275,10 +275,10 @@ window of 128 reference cycles after the lock from before is lost.
 | `manual_band_restart` | ss ring, N = 12, band 12 by hand, ring held off until the first `ring_en` pulse: band output 12 throughout, one restart, lock | passed: lock at 18.45 us |
 
 The last two cases share one run. The results are from
-the logic bench of runs W and X of the README (`bash .ci/run` on clean clones), which read
+the logic bench of runs W and Y of the README (`bash .ci/run` on clean clones), which read
 the same figures, on the model fitted to the schematic cells at ss and ff in run M
 (`tests/cases/model_fit_ss.json` and `model_fit_ff.json`). The bench runs three cases at a
-time, each ngspice on one thread, and took 358 and 322 s of CPU in runs W and X.
+time, each ngspice on one thread, and took 358 and 329 s of CPU in runs W and Y.
 
 ## Temperature ramp
 
@@ -306,8 +306,8 @@ frequency change from -40 to 105 C at the locked band and the vtune at lock.
 | tt | 16 | -40 C | 12 | 0.836 to 0.901 | -2.91 % | 1 |
 | tt | 16 | 105 C | 12 | 0.836 to 0.900 | -3.40 % | 1 |
 
-The rows are from the model bench of run X of the README (`bash .ci/run` on a clean clone
-of commit 64eceaa), on the model fitted to the schematic cells with the bank plates held.
+The rows are from the model bench of run Y of the README (`bash .ci/run` on a clean clone
+of commit 3b74619), on the model fitted to the schematic cells with the bank plates held.
 The least margins to the control range were 0.345, 0.177 and 0.218 V at tt, ss and ff.
 
 ## Fault check
