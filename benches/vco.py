@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from traclk.measure import band_overlap_pct, crossings, frequency, largest_step_pct, smallest_step_pct  # noqa: E402
 from traclk import kit  # noqa: E402
+from traclk.block_fit import ring_step  # noqa: E402
 from traclk.ngspice import process_cpu  # noqa: E402
 from traclk.waveform import read_wrdata  # noqa: E402
 
@@ -24,10 +25,6 @@ FIXED_BAND = 8
 TARGET_HZ = 800e6
 CYCLES = 5
 SKIP = 3
-STEPS_PER_CYCLE = 50
-# at -40 C a step above about 28 ps stalls Newton in the stage latches (ten iterations a step and a
-# fifth of the steps rejected), so the slow bands are held to 25 ps, which takes half their CPU
-COLD_STEP = 25e-12
 RUN_LIMIT = 3
 
 
@@ -93,9 +90,7 @@ def simulate(name, points, vdd, power=False):
         for source, level in band_levels(band, vdd):
             control.append(f"alter {source} dc = {level:g}")
         control.append(f"alter vtune dc = {vtune:.5g}")
-        step = 1 / (guess * STEPS_PER_CYCLE)
-        if float(environment("SIGNOFF_TEMP")) < 0:
-            step = min(step, COLD_STEP)
+        step = ring_step(guess, float(environment("SIGNOFF_TEMP")))
         stop = RUN_LIMIT * (CYCLES + SKIP + 1) / guess
         control.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         wave = work / f"{name}_{index}.txt"

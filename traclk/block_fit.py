@@ -17,7 +17,8 @@ SWEEP_BANDS = (0, 8, 15)
 CYCLES = 5
 SKIP = 2
 STEPS_PER_CYCLE = 50
-# as on the vco bench, a step above about 28 ps stalls Newton in the stage latches at -40 C
+# at -40 C a step above about 28 ps stalls Newton in the stage latches (ten iterations a step and a
+# fifth of the steps rejected), so cold ring runs are held to 25 ps, which takes half their CPU
 COLD_STEP = 25e-12
 RUN_LIMIT = 3
 PUMP_CODES = (12, 16)
@@ -84,6 +85,12 @@ def ring_circuit(vdd):
     return lines
 
 
+def ring_step(guess, temperature):
+    """Largest time step of a ring run at frequency `guess`."""
+    step = 1 / (guess * STEPS_PER_CYCLE)
+    return min(step, COLD_STEP) if temperature < 0 else step
+
+
 def ring_runs(env, name, points):
     """Frequency at ck0 for each (band, vtune, temp, guess_hz) point, all in one ngspice process.
     Each run stops at the edge that completes its count, and its stop time only bounds a ring
@@ -93,9 +100,7 @@ def ring_runs(env, name, points):
     control, files = [], []
     for index, (band, vtune, temp, guess) in enumerate(points):
         control += [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in (3, 2, 1, 0)]
-        step = 1 / (guess * STEPS_PER_CYCLE)
-        if temp < 0:
-            step = min(step, COLD_STEP)
+        step = ring_step(guess, temp)
         stop = RUN_LIMIT * edges / guess
         wave = env["folder"] / f"{name}_{index}.txt"
         wave.unlink(missing_ok=True)
