@@ -459,3 +459,22 @@ linear sampled model of the loop at the plan's values and the project's measured
      - The hold and its device count are chosen together, checked against a finely
        segmented hold.
      - Belongs to the ring's layout work: the ``vco`` bench's off-unit capacitance print.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - ff, N = 12, ``ICP`` left at 16: 4.2 MHz of bandwidth against 4 MHz, from the
+       schematic cells' ff figures.
+     - integration error
+     - The documents say to write ``ICP`` equal to ``NDIV``.
+     - None: every bench sets the code to N.

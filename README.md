@@ -72,6 +72,13 @@ off. Rows marked (project) are the project's own; the others are the specificati
 | `ring_start_up` (project) | `ring_start.start_ok`, four starts | 1 | 1 (16.3 ns) | 1 (21.6 ns) | 1 (11.6 ns) | schematic |
 | `ring_breaker_trigger` (project) | `ring_start.trigger_peak_v`, band 0, vtune 0 | at most 0.35 V | 0.122 | 0.117 | 0.148 | schematic |
 
+The receiver's jitter is worst at ss, 1.71 V and -40 C, the crossing with the largest
+common-mode slope in `doc/receiver.md` (Performance), where the crc bench gives 1.866 ps
+against 4 ps and the stretch row's 2 ps (schematic, from
+`signoff sim signoff/traclk.toml crc --corner ss --at temp=-40` with commit 9f752bb, whose
+receiver, PFD and comparator cells are run Y's, in the table of `doc/receiver.md` under
+Common-mode jitter).
+
 The loop bench's runs from the preset in run Y (N = 16, 10 ps largest step):
 
 | Corner | Band | Start off frequency | Lock search points | Settling run | Lock reached | Settling drift | Settling run's error | Static phase error, signed |

@@ -52,7 +52,7 @@ reference cycles and low for three cycles between writes.
 |---|---|---|---|---|
 | 0 | `CTRL` | 0 enable, 1 start, 2 manual, 3 relock | 0 | Start-up and calibration control. Start is a strobe and reads 0. |
 | 1 | `NDIV` | 4:0 | 16 | Division ratio. A value outside 12 to 16 is refused and the register keeps its value. |
-| 2 | `ICP` | 4:0 | 16 | Pump current code, written as N by default |
+| 2 | `ICP` | 4:0 | 16 | Pump current code. A write of `NDIV` leaves it unchanged, so write it equal to `NDIV`. |
 | 3 | `BAND` | 3:0 | 8 | Manual band, and the result of the last search |
 | 4 | `SETTLE` | 7:0 | 64 | Reference cycles from the release of preset to the comparator sample of each step |
 | 5 | `STATUS` | 0 locked, 1 cal_fail, 2 ref_lost, 3 drift_lo, 4 drift_hi, 5 lock lost | | Read only. Bit 5 is sticky. |
@@ -65,6 +65,8 @@ count are cleared by a write of start and when enable is set from the idle state
 `BAND` is applied at the next start.
 
 ## Sequence
+
+To start the PLL, write `NDIV` and `ICP` with the same N, and then `CTRL` with enable set.
 
 | State | Code | `bias_en` | `ring_en` | `preset` | `mode` | Leaves |
 |---|---|---|---|---|---|---|
