@@ -151,8 +151,8 @@ buffers and divider are a stand-in. Its phase error is plotted in `doc/lock_tran
 
 Everything still open stands in `signoff/pending`, which `make check` prints: the
 logic's OpenROAD flow, the four faults, the drawn ring and its configuration, three make
-targets, the figures of the plan that the binary bank misses, the pump bench's
-CPU budget (Run time, below), and the loop's static phase error against a tighter simulator tolerance,
+targets, the figures of the plan that the binary bank misses, the pump bench's CPU budget
+(Run time, below), and the loop's static phase error against a tighter simulator tolerance,
 which the pump bench's accuracy finding calls for and which is not yet measured.
 
 ## Getting started
